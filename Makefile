@@ -1,0 +1,93 @@
+# knitflop build
+
+# Kit root, taken from the environment
+# The kit's folder differs between machines, so no default is written here.
+ifeq ($(strip $(PDK_ROOT)),)
+ifneq ($(MAKECMDGOALS),clean)
+$(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds ihp-sg13g2)
+endif
+endif
+export PDK_ROOT
+
+# Tools
+PYTHON := .venv/bin/python
+KLAYOUT := klayout
+SIGNOFF := signoff
+CMAKE := cmake
+TIMED := scripts/timed.sh
+
+# Cells and their LEF port tables
+CELLS := knitflop_dfrbp_1
+PORTS_knitflop_dfrbp_1 := CLK:input D:input RESET_B:input Q:output Q_N:output VDD:inout:power VSS:inout:ground
+
+# Built files
+VENV := .venv/requirements.txt
+ENGINE := build/cmake/knitflop_engine
+TEMPLATE := build/tech/template.json
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/views/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CONFIG := signoff/knitflop.toml
+
+# Sources
+ENGINE_SOURCES := engine/CMakeLists.txt $(wildcard engine/src/*.cpp engine/src/*.hpp)
+PCELL_SOURCES := pcells/build.py $(wildcard pcells/knitflop/*.py)
+
+.PHONY: all test views engine template gds lef extract clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: $(GDS) $(LEF) $(EXTRACTED)
+
+engine: $(ENGINE)
+template: $(TEMPLATE)
+gds: $(GDS)
+lef: $(LEF)
+extract: $(EXTRACTED)
+
+# Make the virtual environment
+# The copy of requirements.txt in .venv records what was installed.
+$(VENV): requirements.txt
+	test -x $(PYTHON) || $(TIMED) "venv create" python3 -m venv .venv
+	$(TIMED) "venv install" $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
+# Write the row template
+$(TEMPLATE): tech/template.py $(VENV)
+	$(TIMED) template $(PYTHON) tech/template.py --out $@
+
+# Build the engine
+# CMake tracks the sources itself and may leave the binary as it is, so the
+# binary is touched to mark it current.
+$(ENGINE): $(ENGINE_SOURCES) $(VENV)
+	$(TIMED) "engine configure" $(CMAKE) -S engine -B build/cmake -DPYTHON=$(CURDIR)/$(PYTHON)
+	$(TIMED) "engine build" $(CMAKE) --build build/cmake -j2
+	touch $@
+
+# Draw each cell
+build/gds/%.gds: cells/$$*/$$*.py $(PCELL_SOURCES) $(ENGINE) $(TEMPLATE)
+	$(TIMED) "gds $*" $(KLAYOUT) -zz -r pcells/build.py -rd cell=$* -rd out=$@ -rd template=$(TEMPLATE)
+
+# Write each LEF abstract
+build/views/%.lef: build/gds/%.gds views/lef.sh views/lef.tcl
+	$(if $(PORTS_$*),,$(error no port table PORTS_$* in the Makefile))
+	mkdir -p $(@D)
+	$(TIMED) "lef $*" views/lef.sh $* $< $@ $(PORTS_$*)
+
+# Extract each cell
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
+	$(TIMED) "extract $*" $(SIGNOFF) extract $(CONFIG) $*
+	test -s $@
+
+# Copy the built views into the tree
+views: $(LEF)
+	for cell in $(CELLS); do cp build/views/$$cell.lef cells/$$cell/$$cell.lef; done
+
+# Run every test, then sign-off
+test: all
+	$(TIMED) ctest ctest --test-dir build/cmake --output-on-failure
+	$(TIMED) pytest $(PYTHON) -m pytest tests/
+	$(TIMED) signoff $(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,333 @@
+// Cell level: primitive order and flip, sharing across edges, routing and keep-apart
+
+#include <algorithm>
+#include <chrono>
+#include <cstdlib>
+#include <iostream>
+
+#include "grid.hpp"
+
+namespace knitflop {
+
+namespace {
+
+// One side of a primitive as its neighbour sees it
+struct Side {
+    bool present[2];
+    bool edge[2];
+    std::string net[2];
+    Length width[2];
+    Length extent[2];
+};
+
+Side side_of(const PrimitiveSolution& primitive, bool flipped, bool right) {
+    Side side;
+    bool use_right = right != flipped;
+    for (int pmos = 0; pmos < 2; ++pmos) {
+        side.present[pmos] = primitive.has_row[pmos];
+        side.edge[pmos] = use_right ? primitive.edge_right[pmos] : primitive.edge_left[pmos];
+        side.net[pmos] = use_right ? primitive.net_right[pmos] : primitive.net_left[pmos];
+        side.width[pmos] = use_right ? primitive.width_right[pmos] : primitive.width_left[pmos];
+        side.extent[pmos] = use_right ? primitive.extent_right[pmos] : primitive.extent_left[pmos];
+    }
+    return side;
+}
+
+// Least distance from the left primitive's last gate to the right one's first, without sharing
+Length junction_gap(const Rules& rules, const Row& row, const Side& left, const Side& right) {
+    Length gap = row.pitch_contacted;
+    for (int pmos = 0; pmos < 2; ++pmos)
+        if (left.present[pmos] && right.present[pmos])
+            gap = std::max(gap, left.extent[pmos] + rules.activ_space + right.extent[pmos]);
+    return gap;
+}
+
+bool junction_shares(const Side& left, const Side& right) {
+    for (int pmos = 0; pmos < 2; ++pmos) {
+        if (!left.present[pmos] || !right.present[pmos]) return false;
+        if (!left.edge[pmos] || !right.edge[pmos] || left.net[pmos] != right.net[pmos] ||
+            left.width[pmos] != right.width[pmos])
+            return false;
+    }
+    return true;
+}
+
+// Room from the cell edge to the outer gate: half the diffusion space, and the pSD enclosure of
+// pmos diffusion where the template's pSD overhangs the edge by less than that enclosure
+Length margin(const Rules& rules, const Template& row_template, const Side& side, bool right) {
+    Length reach = 0;
+    for (int pmos = 0; pmos < 2; ++pmos) {
+        if (!side.present[pmos]) continue;
+        Length room = rules.activ_space / 2;
+        if (pmos)
+            room = std::max(room, rules.psd_pactiv_enclosure - (right ? row_template.psd_right : row_template.psd_left));
+        reach = std::max(reach, side.extent[pmos] + room);
+    }
+    return reach;
+}
+
+}  // namespace
+
+CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& row, const Template& row_template,
+                        Budget& budget, const std::vector<PrimitiveSolution>& primitives) {
+    auto start_time = std::chrono::steady_clock::now();
+    std::size_t size = primitives.size();
+    if (row.pad_clear_x > row.pitch_contacted)
+        fail(bad_input, "rule table: gate contacts of neighbouring primitives would need track rules");
+
+    // Collect the pins of every primitive in its own frame
+    std::vector<Pin> local_pins;
+    std::vector<int> owner;
+    for (std::size_t i = 0; i < size; ++i)
+        for (const Pin& pin : primitives[i].pins) {
+            local_pins.push_back(pin);
+            owner.push_back(static_cast<int>(i));
+        }
+
+    // Price each junction: one contacted pitch where both rows share diffusion, else the break
+    std::vector<std::vector<std::array<Length, 4>>> gap(size, std::vector<std::array<Length, 4>>(size));
+    std::vector<std::vector<std::array<bool, 4>>> joins(size, std::vector<std::array<bool, 4>>(size));
+    std::vector<std::vector<std::array<bool, 4>>> allowed(size, std::vector<std::array<bool, 4>>(size));
+    std::vector<std::array<Length, 2>> left_margin(size), right_margin(size);
+    for (std::size_t i = 0; i < size; ++i) {
+        for (int flip = 0; flip < 2; ++flip) {
+            left_margin[i][flip] = margin(rules, row_template, side_of(primitives[i], flip, false), false);
+            right_margin[i][flip] = margin(rules, row_template, side_of(primitives[i], flip, true), true);
+        }
+        for (std::size_t j = 0; j < size; ++j) {
+            if (i == j) continue;
+            for (int pair = 0; pair < 4; ++pair) {
+                Side left_side = side_of(primitives[i], pair / 2, true);
+                Side right_side = side_of(primitives[j], pair % 2, false);
+                joins[i][j][pair] = junction_shares(left_side, right_side);
+                gap[i][j][pair] = joins[i][j][pair] ? row.pitch_contacted : junction_gap(rules, row, left_side, right_side);
+                allowed[i][j][pair] = true;
+            }
+        }
+    }
+
+    // Keep sensitive pairs apart where two primitives touch; farther pairs are checked below
+    for (const KeepApart& keep : problem.keep_apart) {
+        for (std::size_t one = 0; one < local_pins.size(); ++one) {
+            for (std::size_t two = 0; two < local_pins.size(); ++two) {
+                const Pin& a = local_pins[one];
+                const Pin& b = local_pins[two];
+                if (a.net != keep.first || b.net != keep.second || a.kind == PinKind::gate || b.kind == PinKind::gate)
+                    continue;
+                std::size_t i = owner[one], j = owner[two];
+                if (i == j) continue;
+                Length reach = keep_apart_reach(row, rules, keep, a.pmos, a.width, b.pmos, b.width);
+                if (reach <= 0) continue;
+                for (int order = 0; order < 2; ++order) {
+                    std::size_t left = order ? j : i, right = order ? i : j;
+                    const Pin& left_pin = order ? b : a;
+                    const Pin& right_pin = order ? a : b;
+                    for (int pair = 0; pair < 4; ++pair) {
+                        Length left_x = pair / 2 ? primitives[left].width - left_pin.x : left_pin.x;
+                        Length right_x = pair % 2 ? primitives[right].width - right_pin.x : right_pin.x;
+                        if (primitives[left].width - left_x + gap[left][right][pair] + right_x < reach)
+                            allowed[left][right][pair] = false;
+                    }
+                }
+            }
+        }
+    }
+
+    // Find the narrowest chain, then the one with most shared junctions, by dynamic programming over
+    // the set of primitives placed so far, the last one and its flip. This is exact, so the width it
+    // returns is proved least for these primitives and junction prices.
+    if (size > 20) fail(bad_input, "cell " + problem.cell + ": more than 20 primitives");
+    // Nets that cross the junction after a set of primitives: those with pins on both sides. The
+    // chain first keeps the most crowded junction as light as it can, because the routing must fit
+    // through it, then takes the least width.
+    std::map<std::string, std::size_t> net_mask;
+    for (std::size_t pin = 0; pin < local_pins.size(); ++pin)
+        if (local_pins[pin].kind != PinKind::supply) net_mask[local_pins[pin].net] |= std::size_t(1) << owner[pin];
+    std::vector<int> crossing(std::size_t(1) << size, 0);
+    for (std::size_t mask = 0; mask < crossing.size(); ++mask)
+        for (auto& [net, used] : net_mask)
+            if ((used & mask) && (used & ~mask)) ++crossing[mask];
+
+    struct State {
+        Length width = -1;
+        int shares = 0;
+        int crowd = 0;
+        int from = -1;  // previous state index
+    };
+    std::size_t states = (std::size_t(1) << size) * size * 2;
+    std::vector<State> table(states);
+    auto index = [&](std::size_t mask, std::size_t last, int flip) { return (mask * size + last) * 2 + flip; };
+    auto better = [](int crowd, Length width, int shares, const State& state) {
+        if (state.width < 0) return true;
+        if (crowd != state.crowd) return crowd < state.crowd;
+        return width < state.width || (width == state.width && shares > state.shares);
+    };
+    for (std::size_t i = 0; i < size; ++i)
+        for (int flip = 0; flip < 2; ++flip) {
+            State& state = table[index(std::size_t(1) << i, i, flip)];
+            state.width = left_margin[i][flip] + primitives[i].width;
+            state.crowd = crossing[std::size_t(1) << i];
+        }
+    for (std::size_t mask = 1; mask < (std::size_t(1) << size); ++mask) {
+        for (std::size_t i = 0; i < size; ++i) {
+            if (!(mask & (std::size_t(1) << i))) continue;
+            for (int flip = 0; flip < 2; ++flip) {
+                const State& here = table[index(mask, i, flip)];
+                if (here.width < 0) continue;
+                for (std::size_t j = 0; j < size; ++j) {
+                    if (mask & (std::size_t(1) << j)) continue;
+                    for (int next_flip = 0; next_flip < 2; ++next_flip) {
+                        int pair = flip * 2 + next_flip;
+                        if (!allowed[i][j][pair]) continue;
+                        Length width = here.width + gap[i][j][pair] + primitives[j].width;
+                        int shares = here.shares + (joins[i][j][pair] ? 1 : 0);
+                        std::size_t grown = mask | (std::size_t(1) << j);
+                        int crowd = std::max(here.crowd, crossing[grown]);
+                        State& there = table[index(grown, j, next_flip)];
+                        if (better(crowd, width, shares, there)) {
+                            there.width = width;
+                            there.shares = shares;
+                            there.crowd = crowd;
+                            there.from = static_cast<int>(index(mask, i, flip));
+                        }
+                    }
+                }
+            }
+        }
+    }
+    std::size_t full = (std::size_t(1) << size) - 1;
+    int best = -1;
+    Length best_width = -1;
+    int best_shares = 0;
+    for (std::size_t i = 0; i < size; ++i)
+        for (int flip = 0; flip < 2; ++flip) {
+            const State& state = table[index(full, i, flip)];
+            if (state.width < 0) continue;
+            Length width = state.width + right_margin[i][flip];
+            bool lighter = best >= 0 && state.crowd < table[best].crowd;
+            bool same = best >= 0 && state.crowd == table[best].crowd;
+            if (best < 0 || lighter || (same && (width < best_width || (width == best_width && state.shares > best_shares)))) {
+                best = static_cast<int>(index(full, i, flip));
+                best_width = width;
+                best_shares = state.shares;
+            }
+        }
+    if (best < 0) fail(unsatisfiable, "cell " + problem.cell + ": no chain of primitives keeps the sensitive pairs apart");
+    std::int64_t site = row_template.site_width;
+    std::int64_t high = (best_width + site - 1) / site;
+    std::int64_t least = best_shares;
+    if (problem.max_sites > 0 && high > problem.max_sites)
+        fail(unsatisfiable, "cell " + problem.cell + ": the placement needs " + std::to_string(high) + " sites, more than " +
+                                std::to_string(problem.max_sites));
+
+    // Read the chain back and place the origins
+    CellSolution solution;
+    solution.flipped.assign(size, false);
+    std::vector<std::size_t> sequence;
+    for (int at = best; at >= 0; at = table[at].from) {
+        std::size_t last = (static_cast<std::size_t>(at) / 2) % size;
+        solution.flipped[last] = at % 2;
+        sequence.push_back(last);
+    }
+    std::reverse(sequence.begin(), sequence.end());
+    std::vector<Length> base_origin(size);
+    std::vector<bool> joined(size, false);  // shares diffusion with the primitive before it
+    Length at = left_margin[sequence[0]][solution.flipped[sequence[0]]];
+    for (std::size_t k = 0; k < size; ++k) {
+        std::size_t i = sequence[k];
+        if (k > 0) {
+            std::size_t left = sequence[k - 1];
+            int pair = solution.flipped[left] * 2 + solution.flipped[i];
+            joined[i] = joins[left][i][pair];
+            at += primitives[left].width + gap[left][i][pair];
+        }
+        base_origin[i] = at;
+    }
+
+    if (std::getenv("KNITFLOP_DEBUG")) {
+        std::cerr << "placement:";
+        for (std::size_t i : sequence) std::cerr << " " << problem.primitives[i].name << (solution.flipped[i] ? "(f)" : "") << "@" << base_origin[i];
+        std::cerr << "\n";
+        std::map<std::string, std::pair<Length, Length>> span;
+        for (std::size_t pin = 0; pin < local_pins.size(); ++pin) {
+            if (local_pins[pin].kind == PinKind::supply) continue;
+            int i = owner[pin];
+            Length x = solution.flipped[i] ? base_origin[i] + primitives[i].width - local_pins[pin].x : base_origin[i] + local_pins[pin].x;
+            auto found = span.find(local_pins[pin].net);
+            if (found == span.end()) span[local_pins[pin].net] = {x, x};
+            else found->second = {std::min(found->second.first, x), std::max(found->second.second, x)};
+        }
+        for (Length x = 0; x < best_width; x += 480) {
+            int count = 0;
+            std::string which;
+            for (auto& [net, range] : span) if (range.first <= x && range.second >= x) { ++count; which += " " + net; }
+            std::cerr << "  density at " << x << ": " << count << which << "\n";
+        }
+    }
+
+    // Check the keep-apart pairs of primitives that do not touch
+    for (const KeepApart& keep : problem.keep_apart) {
+        for (std::size_t one = 0; one < local_pins.size(); ++one) {
+            for (std::size_t two = 0; two < local_pins.size(); ++two) {
+                const Pin& a = local_pins[one];
+                const Pin& b = local_pins[two];
+                if (a.net != keep.first || b.net != keep.second || a.kind == PinKind::gate || b.kind == PinKind::gate) continue;
+                int i = owner[one], j = owner[two];
+                if (i == j) continue;
+                Length xa = solution.flipped[i] ? base_origin[i] + primitives[i].width - a.x : base_origin[i] + a.x;
+                Length xb = solution.flipped[j] ? base_origin[j] + primitives[j].width - b.x : base_origin[j] + b.x;
+                Length reach = keep_apart_reach(row, rules, keep, a.pmos, a.width, b.pmos, b.width);
+                if (std::abs(xa - xb) < reach)
+                    fail(unsatisfiable, "cell " + problem.cell + ": " + keep.first + " and " + keep.second +
+                                            " stand closer than their keep-apart distance across a primitive");
+            }
+        }
+    }
+    solution.stats = {{"level", "cell"}, {"name", problem.cell}, {"variables", 0}, {"assertions", 0},
+                      {"rlimit_used", 0}, {"seconds", 0.0}, {"checks", json::array()},
+                      {"method", "dynamic programming over primitive sets"}, {"states", states}};
+    solution.stats["placement_sites"] = high;
+    solution.stats["most_crossing_nets"] = table[best].crowd;
+    solution.stats["placement_width_proved"] = true;
+
+    // Route; where the grid is full, open every break by one more site and try again
+    int attempts = 4;
+    for (int spread = 0; spread < attempts; ++spread) {
+        Length extra = 0;
+        std::vector<Length> moved(size);
+        for (std::size_t k = 0; k < size; ++k) {
+            std::size_t i = sequence[k];
+            if (k > 0 && !joined[i]) extra += spread * row_template.site_width;
+            moved[i] = base_origin[i] + extra;
+        }
+        solution.origin = moved;
+        solution.width = (high * row_template.site_width) + extra;
+        solution.pins.clear();
+        for (std::size_t pin = 0; pin < local_pins.size(); ++pin) {
+            Pin placed = local_pins[pin];
+            int i = owner[pin];
+            placed.x = solution.flipped[i] ? moved[i] + primitives[i].width - placed.x : moved[i] + placed.x;
+            solution.pins.push_back(placed);
+        }
+        try {
+            solution.route = route_grid(problem, rules, row, row_template, budget, solution.pins, solution.width,
+                                        problem.cell + " spread " + std::to_string(spread));
+            solution.stats["spread_sites"] = spread;
+            break;
+        } catch (const EngineError& error) {
+            if (error.code != unsatisfiable || spread + 1 == attempts) throw;
+            std::cout << "  routing  " << problem.cell << ": no routing with " << spread
+                      << " extra sites per break (" << error.what() << "); spreading\n";
+        }
+    }
+    int inner = 0;
+    for (const PrimitiveSolution& primitive : primitives) inner += primitive.breaks;
+    solution.breaks = inner + static_cast<int>(size) - 1 - static_cast<int>(least);
+    solution.stats["seconds"] = std::chrono::duration<double>(std::chrono::steady_clock::now() - start_time).count();
+    solution.stats["sites"] = solution.width / row_template.site_width;
+    solution.stats["breaks"] = solution.breaks;
+    solution.stats["breaks_proved"] = true;
+    return solution;
+}
+
+}  // namespace knitflop

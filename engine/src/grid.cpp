@@ -1,0 +1,998 @@
+// Grid routing of a placed cell on Metal1 and Metal2
+
+#include <algorithm>
+#include <chrono>
+#include <cstdlib>
+#include <cmath>
+#include <functional>
+#include <iostream>
+#include <queue>
+
+#include "grid.hpp"
+
+namespace knitflop {
+
+namespace {
+
+enum class Kind { node, cap, horizontal, vertical, via, base };
+
+// Layers of the grid: Metal1, Metal2 and the Via1 cuts between them
+enum Layer { metal1 = 1, metal2 = 2, cut = 3 };
+
+struct Element {
+    Kind kind;
+    int column = -1, track = -1, upper = -1;
+    Box box;
+    int layer = metal1;
+    int fixed = -1;  // net of a fixed element
+    std::vector<int> allowed;
+    std::vector<int> neighbours;
+};
+
+double distance(const Box& one, const Box& two) {
+    double dx = std::max<double>(0, std::max(one[0] - two[2], two[0] - one[2]));
+    double dy = std::max<double>(0, std::max(one[1] - two[3], two[1] - one[3]));
+    return std::sqrt(dx * dx + dy * dy);
+}
+
+bool overlaps_x(const Box& box, Length low, Length high) { return box[2] >= low && box[0] <= high; }
+
+}  // namespace
+
+GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row, const Template& row_template,
+                     Budget& budget, const std::vector<Pin>& pins, Length width, const std::string& name) {
+    (void)budget;
+    auto start_time = std::chrono::steady_clock::now();
+    const Length half = row.trunk_width / 2;
+    const Length cap = rules.via1 / 2 + rules.via1_endcap;
+    const Length strap = row.strap_width / 2;
+    const Length shift = row.pad_shift;
+
+    // Number the nets: signals from 1, supplies after them
+    std::vector<std::string> names = {""};
+    std::map<std::string, int> net_index;
+    for (const Pin& pin : pins)
+        if (pin.kind != PinKind::supply && !net_index.count(pin.net)) {
+            net_index[pin.net] = static_cast<int>(names.size());
+            names.push_back(pin.net);
+        }
+    int signals = static_cast<int>(names.size()) - 1;
+    for (const std::string& supply : {problem.ground, problem.power}) {
+        net_index[supply] = static_cast<int>(names.size());
+        names.push_back(supply);
+    }
+
+    // Collect the columns: diffusions, gates, shifted contacts and sites
+    Length low = rules.metal1_space / 2 + cap, high = width - low;
+    std::set<Length> columns;
+    for (const Pin& pin : pins) {
+        if (pin.kind == PinKind::gate) {
+            for (int step = -1; step <= 1; ++step) columns.insert(pin.x + step * shift);
+        } else {
+            columns.insert(pin.x);
+        }
+    }
+    std::set<Length> sites;
+    for (Length x = row_template.site_width / 2; x < width; x += row_template.site_width) {
+        columns.insert(x);
+        sites.insert(x);
+    }
+    std::vector<Length> xs;
+    for (Length x : columns)
+        if (x >= low && x <= high) xs.push_back(x);
+    std::map<Length, int> column_of;
+    for (std::size_t c = 0; c < xs.size(); ++c) column_of[xs[c]] = static_cast<int>(c);
+    int tracks_low = row.track_low, tracks_high = row.track_high;
+    int track_count = tracks_high - tracks_low + 1;
+    int column_count = static_cast<int>(xs.size());
+
+    // Reach of each net: its pins with some room around
+    Length room = 2 * row_template.site_width;
+    std::vector<std::pair<Length, Length>> reach(names.size(), {width, 0});
+    for (const Pin& pin : pins) {
+        int net = net_index[pin.net];
+        reach[net].first = std::min(reach[net].first, pin.x - shift - room);
+        reach[net].second = std::max(reach[net].second, pin.x + shift + room);
+    }
+    auto allowed_at = [&](const Box& box) {
+        std::vector<int> found;
+        for (int net = 1; net <= signals; ++net)
+            if (overlaps_x(box, reach[net].first, reach[net].second)) found.push_back(net);
+        return found;
+    };
+
+    // Build the grid elements
+    std::vector<Element> elements;
+    auto add = [&](Element element) {
+        elements.push_back(element);
+        return static_cast<int>(elements.size()) - 1;
+    };
+    std::vector<std::vector<int>> node(column_count, std::vector<int>(track_count, -1));
+    std::vector<std::vector<int>> caps = node, pad_caps = node, horizontal = node, vertical = node;
+
+    // A gate contact's Metal1 alone must meet the least area, since a net may leave it by Via1
+    Length pad_half = std::max<Length>(cap, static_cast<Length>(std::ceil(rules.metal1_area / row.trunk_width / 2.0)));
+    pad_half = (pad_half + rules.grid - 1) / rules.grid * rules.grid;
+    for (int c = 0; c < column_count; ++c) {
+        for (int t = 0; t < track_count; ++t) {
+            Length x = xs[c], y = row.track_y(tracks_low + t);
+            Element element{Kind::node, c, t, -1, {x - half, y - half, x + half, y + half}};
+            element.allowed = allowed_at(element.box);
+            node[c][t] = add(element);
+            Element wide{Kind::cap, c, t, -1, {x - cap, y - half, x + cap, y + half}};
+            wide.allowed = element.allowed;
+            caps[c][t] = add(wide);
+            Element pad{Kind::cap, c, t, -1, {x - pad_half, y - half, x + pad_half, y + half}};
+            pad.allowed = element.allowed;
+            pad_caps[c][t] = add(pad);
+        }
+    }
+    for (int c = 0; c + 1 < column_count; ++c) {
+        for (int t = 0; t < track_count; ++t) {
+            Length y = row.track_y(tracks_low + t);
+            Element element{Kind::horizontal, c, t, -1, {xs[c], y - half, xs[c + 1], y + half}};
+            element.allowed = allowed_at(element.box);
+            horizontal[c][t] = add(element);
+        }
+    }
+    for (int c = 0; c < column_count; ++c) {
+        for (int t = 0; t + 1 < track_count; ++t) {
+            Length y0 = row.track_y(tracks_low + t), y1 = row.track_y(tracks_low + t + 1);
+            Element element{Kind::vertical, c, t, -1, {xs[c] - strap, y0, xs[c] + strap, y1}};
+            element.allowed = allowed_at(element.box);
+            vertical[c][t] = add(element);
+        }
+    }
+    // Metal2 runs on the same track heights as Metal1, with Via1 down to Metal1 nodes
+    const Length half2 = rules.metal2_width / 2;
+    const Length cap2 = rules.via1 / 2 + rules.metal2_endcap;
+    // Metal2 may stand at any grid column, so that a net can leave a crowded Metal1 channel right
+    // over its own strap or gate contact
+    std::vector<Length> site_x;
+    std::vector<int> site_column;
+    for (std::size_t c = 0; c < xs.size(); ++c)
+        if (xs[c] - cap2 >= rules.metal2_space / 2 && xs[c] + cap2 <= width - rules.metal2_space / 2) {
+            site_x.push_back(xs[c]);
+            site_column.push_back(static_cast<int>(c));
+        }
+    std::vector<Length> m2_y;
+    for (int t = 0; row.track_y(t) <= row_template.height; ++t) {
+        Length y = row.track_y(t);
+        if (y - half2 >= rules.metal2_space / 2 && y + half2 <= row_template.height - rules.metal2_space / 2) m2_y.push_back(y);
+    }
+    int site_count = static_cast<int>(site_x.size()), m2_count = static_cast<int>(m2_y.size());
+    std::vector<std::vector<int>> m2node(site_count, std::vector<int>(m2_count, -1));
+    std::vector<std::vector<int>> m2horizontal = m2node, m2vertical = m2node, m2cap = m2node;
+    std::vector<std::vector<int>> via(site_count, std::vector<int>(track_count, -1));
+    for (int k = 0; k < site_count; ++k) {
+        for (int u = 0; u < m2_count; ++u) {
+            Element element{Kind::node, k, u, -1, {site_x[k] - half2, m2_y[u] - half2, site_x[k] + half2, m2_y[u] + half2}};
+            element.layer = metal2;
+            element.allowed = allowed_at(element.box);
+            m2node[k][u] = add(element);
+            Element wide{Kind::cap, k, u, -1, {site_x[k] - cap2, m2_y[u] - half2, site_x[k] + cap2, m2_y[u] + half2}};
+            wide.layer = metal2;
+            wide.allowed = element.allowed;
+            m2cap[k][u] = add(wide);
+            if (k + 1 < site_count) {
+                Element wire{Kind::horizontal, k, u, -1, {site_x[k], m2_y[u] - half2, site_x[k + 1], m2_y[u] + half2}};
+                wire.layer = metal2;
+                wire.allowed = allowed_at(wire.box);
+                m2horizontal[k][u] = add(wire);
+            }
+            if (u + 1 < m2_count) {
+                Element wire{Kind::vertical, k, u, -1, {site_x[k] - half2, m2_y[u], site_x[k] + half2, m2_y[u + 1]}};
+                wire.layer = metal2;
+                wire.allowed = allowed_at(wire.box);
+                m2vertical[k][u] = add(wire);
+            }
+        }
+        for (int t = 0; t < track_count; ++t) {
+            Length y = row.track_y(tracks_low + t);
+            auto level = std::find(m2_y.begin(), m2_y.end(), y);
+            if (level == m2_y.end()) continue;
+            Element cut_element{Kind::via, k, t, static_cast<int>(level - m2_y.begin()),
+                                {site_x[k] - rules.via1 / 2, y - rules.via1 / 2, site_x[k] + rules.via1 / 2, y + rules.via1 / 2}};
+            cut_element.layer = cut;
+            cut_element.allowed = allowed_at(cut_element.box);
+            via[k][t] = add(cut_element);
+        }
+    }
+
+    // Fix the contact straps of diffusion pins
+    std::vector<int> base_of(pins.size(), -1);
+    for (std::size_t p = 0; p < pins.size(); ++p) {
+        const Pin& pin = pins[p];
+        if (pin.kind == PinKind::gate) continue;
+        Element element{Kind::base, -1, -1, -1, {pin.x - strap, pin.strap_bottom, pin.x + strap, pin.strap_top}};
+        element.fixed = net_index[pin.net];
+        auto found = column_of.find(pin.x);
+        if (found == column_of.end()) fail(unsatisfiable, "routing " + name + ": diffusion of " + pin.net + " lies off the grid");
+        element.column = found->second;
+        if (pin.kind != PinKind::supply) element.track = pin.pmos ? track_count - 1 : 0;
+        base_of[p] = add(element);
+    }
+
+    // Link neighbours
+    auto link = [&](int one, int two) {
+        elements[one].neighbours.push_back(two);
+        elements[two].neighbours.push_back(one);
+    };
+    for (int c = 0; c < column_count; ++c)
+        for (int t = 0; t < track_count; ++t) {
+            if (c + 1 < column_count) {
+                link(horizontal[c][t], node[c][t]);
+                link(horizontal[c][t], node[c + 1][t]);
+            }
+            if (t + 1 < track_count) {
+                link(vertical[c][t], node[c][t]);
+                link(vertical[c][t], node[c][t + 1]);
+            }
+        }
+    for (int k = 0; k < site_count; ++k) {
+        for (int u = 0; u < m2_count; ++u) {
+            if (k + 1 < site_count) {
+                link(m2horizontal[k][u], m2node[k][u]);
+                link(m2horizontal[k][u], m2node[k + 1][u]);
+            }
+            if (u + 1 < m2_count) {
+                link(m2vertical[k][u], m2node[k][u]);
+                link(m2vertical[k][u], m2node[k][u + 1]);
+            }
+        }
+        for (int t = 0; t < track_count; ++t) {
+            if (via[k][t] < 0) continue;
+            link(via[k][t], node[site_column[k]][t]);
+            link(via[k][t], m2node[k][elements[via[k][t]].upper]);
+        }
+    }
+    for (std::size_t p = 0; p < pins.size(); ++p)
+        if (base_of[p] >= 0 && elements[base_of[p]].track >= 0)
+            link(base_of[p], node[elements[base_of[p]].column][elements[base_of[p]].track]);
+
+    // Classify every pair of shapes closer than the space rule
+    //   touching: they merge, so one net may own both
+    //   bridged: one net may own both once the horizontal wires between them on one track are filled
+    //   hard: never both used, whatever their nets
+    enum class Near { touching, bridged, hard };
+    struct Neighbour {
+        int other;
+        Near kind;
+        int band, from, to, layer;
+    };
+    std::vector<std::vector<Neighbour>> near(elements.size());
+    auto columns_of = [&](const Element& element) {
+        int last = element.kind == Kind::horizontal ? element.column + 1 : element.column;
+        return std::make_pair(element.column, last);
+    };
+    auto band_of = [&](int layer, Length y0, Length y1) {
+        if (layer == metal1) {
+            for (int t = 0; t < track_count; ++t) {
+                Length y = row.track_y(tracks_low + t);
+                if (y0 >= y - half && y1 <= y + half) return t;
+            }
+        } else {
+            for (int u = 0; u < m2_count; ++u)
+                if (y0 >= m2_y[u] - half2 && y1 <= m2_y[u] + half2) return u;
+        }
+        return -1;
+    };
+    auto wire_at = [&](int layer, int column, int band) {
+        return layer == metal1 ? horizontal[column][band] : m2horizontal[column][band];
+    };
+    std::vector<int> order(elements.size());
+    for (std::size_t e = 0; e < elements.size(); ++e) order[e] = static_cast<int>(e);
+    std::sort(order.begin(), order.end(), [&](int one, int two) { return elements[one].box[0] < elements[two].box[0]; });
+    int pairs = 0;
+    Length widest = std::max(rules.metal1_space, rules.metal2_space);
+    for (std::size_t i = 0; i < order.size(); ++i) {
+        const Element& one = elements[order[i]];
+        for (std::size_t j = i + 1; j < order.size(); ++j) {
+            const Element& two = elements[order[j]];
+            if (two.box[0] >= one.box[2] + widest) break;
+            if (one.layer != two.layer || one.layer == cut) continue;
+            Length space = one.layer == metal2 ? rules.metal2_space : rules.metal1_space;
+            double apart = distance(one.box, two.box);
+            if (apart >= static_cast<double>(space)) continue;
+            Neighbour link_one{order[j], Near::hard, -1, -1, -1, one.layer}, link_two{order[i], Near::hard, -1, -1, -1, one.layer};
+            if (apart <= 0) {
+                link_one.kind = link_two.kind = Near::touching;
+            } else if (one.column >= 0 && two.column >= 0) {
+                int band = band_of(one.layer, std::max(one.box[1], two.box[1]), std::min(one.box[3], two.box[3]));
+                auto [first_low, first_high] = columns_of(one);
+                auto [second_low, second_high] = columns_of(two);
+                int from = -1, to = -1;
+                if (first_high < second_low) { from = first_high; to = second_low; }
+                if (second_high < first_low) { from = second_high; to = first_low; }
+                if (band >= 0 && from >= 0) {
+                    link_one = {order[j], Near::bridged, band, from, to, one.layer};
+                    link_two = {order[i], Near::bridged, band, from, to, one.layer};
+                }
+
+                // One above the other in a column: the node between them joins them
+                bool stacked = one.kind != Kind::horizontal && two.kind != Kind::horizontal && one.column == two.column;
+                if (stacked) {
+                    Length gap_low = std::min(one.box[3], two.box[3]), gap_high = std::max(one.box[1], two.box[1]);
+                    int middle = band_of(one.layer, gap_low, gap_high);
+                    if (middle >= 0) {
+                        link_one = {order[j], Near::bridged, middle, one.column, one.column, one.layer};
+                        link_two = {order[i], Near::bridged, middle, one.column, one.column, one.layer};
+                    }
+                }
+            }
+            near[order[i]].push_back(link_one);
+            near[order[j]].push_back(link_two);
+            ++pairs;
+        }
+    }
+
+    // Shapes beside another net's fixed strap are closed to every other net
+    std::vector<std::set<int>> closed(elements.size());
+    std::vector<int> fixed_net(elements.size(), 0);
+    for (std::size_t e = 0; e < elements.size(); ++e) {
+        if (elements[e].fixed < 0) continue;
+        fixed_net[e] = elements[e].fixed;
+        for (const Neighbour& neighbour : near[e]) {
+            for (int net = 1; net <= signals; ++net) {
+                bool same = net == elements[e].fixed;
+                if (!same || neighbour.kind == Near::hard) closed[neighbour.other].insert(net);
+            }
+        }
+    }
+    auto usable = [&](int e, int net) {
+        const Element& element = elements[e];
+        if (element.fixed >= 0 || element.kind == Kind::base) return false;
+        if (!std::binary_search(element.allowed.begin(), element.allowed.end(), net)) return false;
+        return !closed[e].count(net);
+    };
+
+    // Gate contacts: pins of one gate line share a contact; each choice is a place and a track
+    std::vector<int> gate_tracks;
+    for (int t = row.gate_track_low; t <= row.gate_track_high; ++t) gate_tracks.push_back(t - tracks_low);
+    struct Choice {
+        int step, track, node, cap;
+    };
+    std::vector<int> gate_of(pins.size(), -1);
+    struct Gate {
+        std::vector<int> pins;
+        int net;
+        Length x;
+        std::vector<Choice> choices;
+        std::vector<bool> pmos;
+    };
+    std::vector<Gate> gates;
+    for (std::size_t p = 0; p < pins.size(); ++p) {
+        if (pins[p].kind != PinKind::gate) continue;
+        int found = -1;
+        for (std::size_t g = 0; g < gates.size(); ++g)
+            if (gates[g].x == pins[p].x && names[gates[g].net] == pins[p].net) found = static_cast<int>(g);
+        if (found < 0) {
+            Gate gate{{}, net_index[pins[p].net], pins[p].x, {}, {}};
+            for (int step = -1; step <= 1; ++step) {
+                auto column = column_of.find(pins[p].x + step * shift);
+                if (column == column_of.end()) continue;
+                for (int t : gate_tracks) gate.choices.push_back({step, t, node[column->second][t], pad_caps[column->second][t]});
+            }
+            if (gate.choices.empty()) fail(unsatisfiable, "routing " + name + ": gate of " + pins[p].net + " has no contact place");
+            gates.push_back(gate);
+            found = static_cast<int>(gates.size()) - 1;
+        }
+        gates[found].pins.push_back(static_cast<int>(p));
+        gates[found].pmos.push_back(pins[p].gate_pmos);
+        gate_of[p] = found;
+    }
+
+    // Contact choices that break the poly rules together
+    Length line_reach = row.pad / 2 + rules.gate_space + rules.nmos_length_min / 2;
+    Length pad_reach = row.pad + rules.gate_space;
+    int gap = row.cut_track_gap;
+    std::map<std::pair<int, int>, std::vector<std::pair<int, int>>> poly_clash;  // (gate, choice) -> (gate, choice)
+    json contact_stats;
+    for (std::size_t a = 0; a < gates.size(); ++a) {
+        for (std::size_t b = 0; b < gates.size(); ++b) {
+            if (a == b || std::abs(gates[a].x - gates[b].x) > line_reach + 2 * shift) continue;
+            for (std::size_t i = 0; i < gates[a].choices.size(); ++i) {
+                const Choice& mine = gates[a].choices[i];
+                Length pad_x = gates[a].x + mine.step * shift;
+                for (std::size_t j = 0; j < gates[b].choices.size(); ++j) {
+                    const Choice& other = gates[b].choices[j];
+                    bool clash = false;
+
+                    // My contact beside the other gate's poly, which reaches up or down to its contact
+                    if (std::abs(pad_x - gates[b].x) < line_reach)
+                        for (bool pmos : gates[b].pmos)
+                            if (pmos ? other.track < mine.track + gap : other.track > mine.track - gap) clash = true;
+
+                    // Two contacts side by side
+                    Length other_x = gates[b].x + other.step * shift;
+                    if (std::abs(pad_x - other_x) < pad_reach && std::abs(mine.track - other.track) < gap) clash = true;
+                    if (clash) {
+                        poly_clash[{static_cast<int>(a), static_cast<int>(i)}].push_back({static_cast<int>(b), static_cast<int>(j)});
+                        poly_clash[{static_cast<int>(b), static_cast<int>(j)}].push_back({static_cast<int>(a), static_cast<int>(i)});
+                    }
+                }
+            }
+        }
+    }
+
+    // Terminals of each net: diffusion nodes, gates, and for ports a pin run
+    Length pin_length = row_template.track_pitch - (row_template.site_width % row_template.track_pitch) +
+                        rules.via1 + 2 * rules.via1_endcap;
+    std::set<std::string> port_names(problem.ports.begin(), problem.ports.end());
+    struct NetPlan {
+        std::vector<int> diffusion;  // nodes
+        std::vector<int> gate_list;
+        bool port = false;
+        std::vector<std::vector<int>> runs;  // elements of each candidate pin run
+    };
+    std::vector<NetPlan> plans(names.size());
+    for (std::size_t p = 0; p < pins.size(); ++p) {
+        int net = net_index[pins[p].net];
+        if (pins[p].kind == PinKind::nmos_diffusion || pins[p].kind == PinKind::pmos_diffusion) {
+            int n = node[elements[base_of[p]].column][elements[base_of[p]].track];
+            if (std::find(plans[net].diffusion.begin(), plans[net].diffusion.end(), n) == plans[net].diffusion.end())
+                plans[net].diffusion.push_back(n);
+        }
+        if (pins[p].kind == PinKind::gate &&
+            std::find(plans[net].gate_list.begin(), plans[net].gate_list.end(), gate_of[p]) == plans[net].gate_list.end())
+            plans[net].gate_list.push_back(gate_of[p]);
+    }
+    for (int net = 1; net <= signals; ++net) {
+        if (!port_names.count(names[net])) continue;
+        plans[net].port = true;
+        for (int t = 0; t < track_count; ++t) {
+            for (int first = 0; first < column_count; ++first) {
+                if (!overlaps_x(elements[node[first][t]].box, reach[net].first, reach[net].second)) continue;
+                int last = first;
+                while (last < column_count && xs[last] - xs[first] + 2 * half < pin_length) ++last;
+                if (last >= column_count) continue;
+                std::vector<int> run;
+                bool open = true;
+                for (int c = first; c <= last && open; ++c) {
+                    run.push_back(node[c][t]);
+                    if (c < last) run.push_back(horizontal[c][t]);
+                }
+                for (int e : run) open = open && usable(e, net);
+                if (open) plans[net].runs.push_back(run);
+            }
+        }
+        if (plans[net].runs.empty()) fail(unsatisfiable, "routing " + name + ": port " + names[net] + " has no room for a pin");
+    }
+
+    // Choose every gate contact with z3 first: a place and a track for each gate such that no two
+    // break the poly rules, no two of different nets crowd each other's Metal1, and none crowds
+    // another net's contact strap or diffusion pin
+    {
+        z3::context context;
+        Model model(context, budget, "contacts", name);
+        std::set<int> pin_nodes;
+        std::map<int, int> pin_node_net;
+        for (int net = 1; net <= signals; ++net)
+            for (int n : plans[net].diffusion) pin_node_net[n] = net;
+        std::vector<z3::expr> pick;
+        for (std::size_t g = 0; g < gates.size(); ++g) {
+            pick.push_back(model.integer("contact:" + std::to_string(g)));
+            z3::expr some = context.bool_val(false);
+            for (std::size_t i = 0; i < gates[g].choices.size(); ++i) {
+                const Choice& choice = gates[g].choices[i];
+                bool open = usable(choice.node, gates[g].net) && usable(choice.cap, gates[g].net);
+                for (const Neighbour& neighbour : near[choice.cap]) {
+                    auto found = pin_node_net.find(neighbour.other);
+                    if (found != pin_node_net.end() && found->second != gates[g].net) open = false;
+                }
+                if (open) some = some || pick[g] == static_cast<int>(i);
+            }
+            model.add(some, "contacts: places");
+        }
+        for (auto& [mine, clashes] : poly_clash)
+            for (auto [other_gate, other_choice] : clashes)
+                if (mine.first < other_gate)
+                    model.add(!(pick[mine.first] == mine.second && pick[other_gate] == other_choice), "contacts: poly");
+        for (std::size_t a = 0; a < gates.size(); ++a)
+            for (std::size_t b = a + 1; b < gates.size(); ++b) {
+                if (gates[a].net == gates[b].net || std::abs(gates[a].x - gates[b].x) > 4 * cap) continue;
+                for (std::size_t i = 0; i < gates[a].choices.size(); ++i)
+                    for (std::size_t j = 0; j < gates[b].choices.size(); ++j) {
+                        const Box& one = elements[gates[a].choices[i].cap].box;
+                        const Box& two = elements[gates[b].choices[j].cap].box;
+                        if (distance(one, two) < static_cast<double>(rules.metal1_space))
+                            model.add(!(pick[a] == static_cast<int>(i) && pick[b] == static_cast<int>(j)), "contacts: metal1");
+                    }
+            }
+        if (model.check({}, "gate contacts") != z3::sat) model.unsat("the gate contacts");
+        for (std::size_t g = 0; g < gates.size(); ++g) {
+            int index = static_cast<int>(model.value(pick[g]));
+            Choice only = gates[g].choices[index];
+            gates[g].choices = {only};
+        }
+        contact_stats = model.statistics();
+    }
+    poly_clash.clear();
+
+    // Negotiated congestion: route every net, price shared and crowded shapes up, repeat
+    std::vector<std::vector<int>> users(elements.size());
+    std::vector<double> history(elements.size(), 0.0);
+    std::map<std::pair<int, int>, double> choice_history;
+    std::vector<int> chosen(gates.size(), -1);
+    std::vector<std::vector<int>> owned(names.size());
+    std::vector<int> run_of(names.size(), -1);
+    double pressure = 0.5;
+    const int iterations = 200;
+    auto base_cost = [&](int e) -> double {
+        const Element& element = elements[e];
+        // Metal2 costs more than Metal1 so that it is used only where Metal1 cannot close a net
+        double layer_factor = element.layer == metal2 ? 3.0 : 1.0;
+        switch (element.kind) {
+            case Kind::horizontal: return layer_factor * static_cast<double>(element.box[2] - element.box[0]);
+            case Kind::vertical: return layer_factor * 600.0;
+            case Kind::via: return 2500.0;
+            default: return 20.0;
+        }
+    };
+    auto crowd = [&](int e, int net) {
+        int count = 0;
+        for (int user : users[e]) count += user != net;
+        for (const Neighbour& neighbour : near[e])
+            for (int user : users[neighbour.other])
+                if (user != net || neighbour.kind == Near::hard) ++count;
+        return count;
+    };
+    auto price = [&](int e, int net) {
+        return (base_cost(e) + history[e]) * (1.0 + pressure * crowd(e, net));
+    };
+    auto choice_price = [&](int gate, int index, int net) {
+        const Choice& choice = gates[gate].choices[index];
+        double cost = price(choice.cap, net);
+        int clashes = 0;
+        auto found = poly_clash.find({gate, index});
+        if (found != poly_clash.end())
+            for (auto [other_gate, other_choice] : found->second) clashes += chosen[other_gate] == other_choice;
+        auto memory = choice_history.find({gate, index});
+        double remembered = memory == choice_history.end() ? 0.0 : memory->second;
+        return cost + (400.0 + remembered) * (1.0 + pressure * clashes) - 400.0;
+    };
+    auto occupy = [&](int net, int e) {
+        if (std::find(users[e].begin(), users[e].end(), net) == users[e].end()) users[e].push_back(net);
+        if (std::find(owned[net].begin(), owned[net].end(), e) == owned[net].end()) owned[net].push_back(e);
+    };
+    auto release = [&](int net) {
+        for (int e : owned[net]) users[e].erase(std::remove(users[e].begin(), users[e].end(), net), users[e].end());
+        owned[net].clear();
+        for (int g : plans[net].gate_list) chosen[g] = -1;
+        run_of[net] = -1;
+    };
+
+    // Grow one net's tree: from its run or first terminal, join the nearest terminal each time
+    auto route_net = [&](int net) -> bool {
+        NetPlan& plan = plans[net];
+        std::vector<char> in_tree(elements.size(), 0);
+        std::vector<int> tree;
+        auto add_tree = [&](int e) {
+            if (!in_tree[e]) { in_tree[e] = 1; tree.push_back(e); occupy(net, e); }
+        };
+        std::vector<int> pending_nodes = plan.diffusion;
+        std::vector<int> pending_gates = plan.gate_list;
+
+        // Start from the cheapest pin run of a port
+        if (plan.port) {
+            double best = 1e300;
+            int pick = -1;
+            Length centre = (reach[net].first + reach[net].second) / 2;
+            for (std::size_t r = 0; r < plan.runs.size(); ++r) {
+                double cost = 0;
+                for (int e : plan.runs[r]) cost += price(e, net);
+                Length middle = (elements[plan.runs[r].front()].box[0] + elements[plan.runs[r].back()].box[2]) / 2;
+                cost += 0.5 * static_cast<double>(std::abs(middle - centre));
+                if (cost < best) { best = cost; pick = static_cast<int>(r); }
+            }
+            run_of[net] = pick;
+            for (int e : plan.runs[pick]) add_tree(e);
+        } else if (!pending_nodes.empty()) {
+            add_tree(pending_nodes.front());
+            pending_nodes.erase(pending_nodes.begin());
+        }
+
+        // Join terminals one by one
+        while (true) {
+            pending_nodes.erase(std::remove_if(pending_nodes.begin(), pending_nodes.end(), [&](int n) { return in_tree[n] != 0; }),
+                                pending_nodes.end());
+            if (pending_nodes.empty() && pending_gates.empty()) break;
+            std::vector<double> cost(elements.size(), 1e300);
+            std::vector<int> from(elements.size(), -1);
+            using Entry = std::pair<double, int>;
+            std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> queue;
+            std::map<int, std::pair<int, int>> target;  // node -> (gate or -1, choice)
+            for (int n : pending_nodes) target[n] = {-1, -1};
+            for (int g : pending_gates)
+                for (std::size_t i = 0; i < gates[g].choices.size(); ++i)
+                    if (usable(gates[g].choices[i].node, net) && usable(gates[g].choices[i].cap, net))
+                        target.emplace(gates[g].choices[i].node, std::make_pair(g, static_cast<int>(i)));
+
+            // A gate-only net starts from any contact of its first gate
+            if (tree.empty()) {
+                int g = pending_gates.front();
+                for (std::size_t i = 0; i < gates[g].choices.size(); ++i) {
+                    int n = gates[g].choices[i].node;
+                    if (!usable(n, net) || !usable(gates[g].choices[i].cap, net)) continue;
+                    double start = choice_price(g, static_cast<int>(i), net) + price(n, net);
+                    if (start < cost[n]) { cost[n] = start; queue.push({start, n}); }
+                }
+                pending_gates.erase(pending_gates.begin());
+                for (std::size_t i = 0; i < gates[g].choices.size(); ++i) target.erase(gates[g].choices[i].node);
+            }
+            for (int e : tree) { cost[e] = 0; queue.push({0.0, e}); }
+            int reached = -1;
+            double reached_cost = 1e300;
+            while (!queue.empty()) {
+                auto [distance_so_far, e] = queue.top();
+                queue.pop();
+                if (distance_so_far > cost[e]) continue;
+                if (distance_so_far >= reached_cost) break;
+                auto hit = target.find(e);
+                if (hit != target.end() && (!in_tree[e] || hit->second.first >= 0)) {
+                    double finish = distance_so_far;
+                    if (hit->second.first >= 0) finish += choice_price(hit->second.first, hit->second.second, net);
+                    if (finish < reached_cost) { reached_cost = finish; reached = e; }
+                }
+                for (int other : elements[e].neighbours) {
+                    if (!usable(other, net)) continue;
+                    int landing = -1, landing2 = -1;
+                    if (elements[other].kind == Kind::via) {
+                        landing = caps[site_column[elements[other].column]][elements[other].track];
+                        landing2 = m2cap[elements[other].column][elements[other].upper];
+                        if (!usable(landing, net) || !usable(landing2, net)) continue;
+                    }
+                    double step = price(other, net);
+                    if (landing >= 0) step += price(landing, net) + price(landing2, net);
+                    if (distance_so_far + step < cost[other]) {
+                        cost[other] = distance_so_far + step;
+                        from[other] = e;
+                        queue.push({cost[other], other});
+                    }
+                }
+            }
+            if (reached < 0) {
+                if (std::getenv("KNITFLOP_DEBUG")) {
+                    std::cerr << "net " << names[net] << " tree " << tree.size() << " pending nodes";
+                    for (int n : pending_nodes)
+                        std::cerr << " (" << xs[elements[n].column] << "," << elements[n].track << " usable " << usable(n, net)
+                                  << " closed " << closed[n].size() << " fixed " << elements[n].fixed << ")";
+                    std::cerr << " gates " << pending_gates.size() << "\n";
+                    for (int n : pending_nodes)
+                        for (std::size_t e = 0; e < elements.size(); ++e)
+                            if (elements[e].column == elements[n].column && elements[e].kind != Kind::base)
+                                std::cerr << "   kind " << static_cast<int>(elements[e].kind) << " track " << elements[e].track
+                                          << " usable " << usable(static_cast<int>(e), net) << " users " << users[e].size()
+                                          << " in tree " << static_cast<int>(in_tree[e]) << "\n";
+                }
+                return false;
+            }
+
+            // Take the path into the tree
+            auto hit = target.find(reached);
+            for (int e = reached; e >= 0 && !in_tree[e]; e = from[e]) {
+                add_tree(e);
+                if (elements[e].kind == Kind::via) {
+                    add_tree(caps[site_column[elements[e].column]][elements[e].track]);
+                    add_tree(m2cap[elements[e].column][elements[e].upper]);
+                }
+                if (from[e] < 0) {
+                    // The start of a gate-only net: find which contact it was
+                    for (std::size_t g = 0; g < gates.size(); ++g)
+                        if (gates[g].net == net)
+                            for (std::size_t i = 0; i < gates[g].choices.size(); ++i)
+                                if (gates[g].choices[i].node == e && chosen[g] < 0 &&
+                                    std::find(pending_gates.begin(), pending_gates.end(), static_cast<int>(g)) == pending_gates.end()) {
+                                    chosen[g] = static_cast<int>(i);
+                                    add_tree(gates[g].choices[i].cap);
+                                }
+                }
+            }
+            if (hit->second.first >= 0) {
+                int g = hit->second.first;
+                chosen[g] = hit->second.second;
+                add_tree(gates[g].choices[chosen[g]].cap);
+                pending_gates.erase(std::remove(pending_gates.begin(), pending_gates.end(), g), pending_gates.end());
+            } else {
+                pending_nodes.erase(std::remove(pending_nodes.begin(), pending_nodes.end(), reached), pending_nodes.end());
+            }
+        }
+
+        // Fill the horizontal wires that merge shapes of this net lying too close together
+        bool filled = true;
+        while (filled) {
+            filled = false;
+            std::vector<int> current = owned[net];
+            for (int e : current) {
+                for (const Neighbour& neighbour : near[e]) {
+                    if (neighbour.kind != Near::bridged) continue;
+                    if (std::find(users[neighbour.other].begin(), users[neighbour.other].end(), net) == users[neighbour.other].end() &&
+                        fixed_net[neighbour.other] != net)
+                        continue;
+                    if (neighbour.from == neighbour.to) {
+                        int between = neighbour.layer == metal1 ? node[neighbour.from][neighbour.band]
+                                                                : m2node[neighbour.from][neighbour.band];
+                        if (std::find(owned[net].begin(), owned[net].end(), between) == owned[net].end()) {
+                            occupy(net, between);
+                            filled = true;
+                        }
+                    }
+                    for (int c = neighbour.from; c < neighbour.to; ++c) {
+                        bool lower = neighbour.layer == metal1;
+                        int left_node = lower ? node[c][neighbour.band] : m2node[c][neighbour.band];
+                        int right_node = lower ? node[c + 1][neighbour.band] : m2node[c + 1][neighbour.band];
+                        for (int e2 : {wire_at(neighbour.layer, c, neighbour.band), left_node, right_node}) {
+                            if (std::find(owned[net].begin(), owned[net].end(), e2) == owned[net].end()) {
+                                occupy(net, e2);
+                                filled = true;
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        return true;
+    };
+
+    // Route all nets in a fixed order, the widest first
+    std::vector<int> net_order;
+    for (int net = 1; net <= signals; ++net) net_order.push_back(net);
+    std::sort(net_order.begin(), net_order.end(), [&](int a, int b) {
+        Length span_a = reach[a].second - reach[a].first, span_b = reach[b].second - reach[b].first;
+        return span_a != span_b ? span_a > span_b : a < b;
+    });
+    int iteration = 0, overused = -1;
+    for (iteration = 1; iteration <= iterations; ++iteration) {
+        for (int net : net_order) {
+            release(net);
+            if (!route_net(net)) fail(unsatisfiable, "routing " + name + ": net " + names[net] + " cannot reach all its pins");
+        }
+
+        // Count shapes in conflict and price them for the next round
+        overused = 0;
+        int shared_shape = 0, same_net_close = 0, other_net_close = 0;
+        for (std::size_t e = 0; e < elements.size(); ++e) {
+            if (users[e].size() > 1) ++shared_shape;
+            for (const Neighbour& neighbour : near[e])
+                for (int user : users[neighbour.other])
+                    for (int mine : users[e]) {
+                        if (user == mine && neighbour.kind == Near::hard) ++same_net_close;
+                        if (user != mine) ++other_net_close;
+                    }
+        }
+        if (std::getenv("KNITFLOP_DEBUG") && (iteration % 10 == 0 || iteration == 1))
+            std::cerr << "round " << iteration << " pressure " << pressure << ": shared " << shared_shape
+                      << " same-net close " << same_net_close << " other-net close " << other_net_close << "\n";
+        for (std::size_t e = 0; e < elements.size(); ++e) {
+            if (users[e].empty()) continue;
+            bool bad = users[e].size() > 1;
+            for (const Neighbour& neighbour : near[e])
+                for (int user : users[neighbour.other])
+                    for (int mine : users[e])
+                        if (user != mine || neighbour.kind == Near::hard) bad = true;
+            if (bad && std::getenv("KNITFLOP_DEBUG") && iteration == iterations && overused < 40) {
+                std::cerr << "conflict " << static_cast<int>(elements[e].kind) << " x " << elements[e].box[0] << ".." << elements[e].box[2]
+                          << " y " << elements[e].box[1] << ".." << elements[e].box[3] << " users";
+                for (int user : users[e]) std::cerr << " " << names[user];
+                std::cerr << " near:";
+                for (const Neighbour& neighbour : near[e])
+                    for (int user : users[neighbour.other])
+                        std::cerr << " [" << static_cast<int>(elements[neighbour.other].kind) << " " << names[user] << " "
+                                  << static_cast<int>(neighbour.kind) << " x " << elements[neighbour.other].box[0] << " y "
+                                  << elements[neighbour.other].box[1] << "]";
+                std::cerr << "\n";
+            }
+            if (bad) {
+                ++overused;
+                history[e] += base_cost(static_cast<int>(e));
+            }
+        }
+        for (std::size_t g = 0; g < gates.size(); ++g) {
+            auto found = poly_clash.find({static_cast<int>(g), chosen[g]});
+            if (found == poly_clash.end()) continue;
+            for (auto [other_gate, other_choice] : found->second)
+                if (chosen[other_gate] == other_choice) {
+                    if (std::getenv("KNITFLOP_DEBUG") && iteration == iterations)
+                        std::cerr << "poly clash " << names[gates[g].net] << " at " << gates[g].x << " choice "
+                                  << gates[g].choices[chosen[g]].step << "/" << gates[g].choices[chosen[g]].track << " with "
+                                  << names[gates[other_gate].net] << " at " << gates[other_gate].x << " choice "
+                                  << gates[other_gate].choices[other_choice].step << "/" << gates[other_gate].choices[other_choice].track << "\n";
+                    ++overused;
+                    choice_history[{static_cast<int>(g), chosen[g]}] += 200.0;
+                }
+        }
+        if (overused == 0) break;
+        pressure *= 1.3;
+    }
+    // Grow Metal1 pieces below the least area along their track
+    auto union_area = [](const std::vector<Box>& boxes) {
+        std::vector<Length> xs_cut, ys_cut;
+        for (const Box& box : boxes) { xs_cut.push_back(box[0]); xs_cut.push_back(box[2]); ys_cut.push_back(box[1]); ys_cut.push_back(box[3]); }
+        std::sort(xs_cut.begin(), xs_cut.end());
+        std::sort(ys_cut.begin(), ys_cut.end());
+        double area = 0;
+        for (std::size_t i = 0; i + 1 < xs_cut.size(); ++i)
+            for (std::size_t j = 0; j + 1 < ys_cut.size(); ++j) {
+                Length x = (xs_cut[i] + xs_cut[i + 1]) / 2, y = (ys_cut[j] + ys_cut[j + 1]) / 2;
+                if (xs_cut[i + 1] == xs_cut[i] || ys_cut[j + 1] == ys_cut[j]) continue;
+                for (const Box& box : boxes)
+                    if (x > box[0] && x < box[2] && y > box[1] && y < box[3]) {
+                        area += static_cast<double>(xs_cut[i + 1] - xs_cut[i]) * static_cast<double>(ys_cut[j + 1] - ys_cut[j]);
+                        break;
+                    }
+            }
+        return area;
+    };
+    auto free_for = [&](int e, int net) {
+        if (!usable(e, net)) return false;
+        for (int user : users[e]) if (user != net) return false;
+        for (const Neighbour& neighbour : near[e])
+            for (int user : users[neighbour.other])
+                if (user != net || neighbour.kind == Near::hard) return false;
+        return true;
+    };
+    int grown = 0;
+    if (overused == 0) {
+        for (int net = 1; net <= signals; ++net) {
+            // Split the net's metal of each layer into touching pieces
+          for (int layer : {static_cast<int>(metal1), static_cast<int>(metal2)}) {
+            std::vector<int> metal;
+            for (int e : owned[net]) if (elements[e].layer == layer) metal.push_back(e);
+            if (layer == metal1)
+                for (std::size_t e = 0; e < elements.size(); ++e)
+                    if (elements[e].kind == Kind::base && elements[e].fixed == net) metal.push_back(static_cast<int>(e));
+            double least_area = layer == metal1 ? rules.metal1_area : rules.metal2_area;
+            std::map<int, int> piece;
+            int pieces = 0;
+            for (int start : metal) {
+                if (piece.count(start)) continue;
+                std::vector<int> stack = {start};
+                piece[start] = pieces;
+                while (!stack.empty()) {
+                    int e = stack.back();
+                    stack.pop_back();
+                    for (const Neighbour& neighbour : near[e])
+                        if (neighbour.kind == Near::touching && !piece.count(neighbour.other) &&
+                            std::find(metal.begin(), metal.end(), neighbour.other) != metal.end()) {
+                            piece[neighbour.other] = pieces;
+                            stack.push_back(neighbour.other);
+                        }
+                }
+                ++pieces;
+            }
+            for (int p = 0; p < pieces; ++p) {
+                std::vector<int> members;
+                for (auto [e, which] : piece) if (which == p) members.push_back(e);
+                for (int attempt = 0; attempt < 8; ++attempt) {
+                    std::vector<Box> boxes;
+                    for (int e : members) boxes.push_back(elements[e].box);
+                    if (union_area(boxes) >= least_area) break;
+
+                    // Extend along a track from a node of the piece, one wire at a time
+                    bool extended = false;
+                    for (int e : members) {
+                        if (extended || elements[e].kind != Kind::node) continue;
+                        int c = elements[e].column, t = elements[e].track;
+                        int count_here = layer == metal1 ? column_count : site_count;
+                        for (int side : {1, -1}) {
+                            int next = c + side;
+                            if (extended || next < 0 || next >= count_here) continue;
+                            int wire = wire_at(layer, side > 0 ? c : next, t);
+                            int far = layer == metal1 ? node[next][t] : m2node[next][t];
+                            if (std::find(members.begin(), members.end(), far) != members.end()) continue;
+                            if (free_for(wire, net) && free_for(far, net)) {
+                                occupy(net, wire);
+                                occupy(net, far);
+                                members.push_back(wire);
+                                members.push_back(far);
+                                extended = true;
+                                ++grown;
+                            }
+                        }
+
+                        // Else grow up or down the column
+                        int tracks_here = layer == metal1 ? track_count : m2_count;
+                        for (int side : {1, -1}) {
+                            int next = t + side;
+                            if (extended || next < 0 || next >= tracks_here) continue;
+                            int lower = std::min(t, next);
+                            int wire = layer == metal1 ? vertical[c][lower] : m2vertical[c][lower];
+                            int far = layer == metal1 ? node[c][next] : m2node[c][next];
+                            if (wire < 0 || std::find(members.begin(), members.end(), far) != members.end()) continue;
+                            if (free_for(wire, net) && free_for(far, net)) {
+                                occupy(net, wire);
+                                occupy(net, far);
+                                members.push_back(wire);
+                                members.push_back(far);
+                                extended = true;
+                                ++grown;
+                            }
+                        }
+                    }
+                    if (!extended) {
+                        if (std::getenv("KNITFLOP_DEBUG")) {
+                            std::cerr << "small piece of " << names[net] << " on layer " << layer << ":";
+                            for (int e : members) std::cerr << " [" << static_cast<int>(elements[e].kind) << " " << elements[e].box[0] << "," << elements[e].box[1] << "]";
+                            std::cerr << "\n";
+                        }
+                        ++overused;
+                        break;
+                    }
+                }
+            }
+          }
+        }
+    }
+
+    if (overused != 0 && std::getenv("KNITFLOP_DEBUG")) {
+        std::set<int> terminal_nodes;
+        for (int net = 1; net <= signals; ++net) for (int n : plans[net].diffusion) terminal_nodes.insert(n);
+        for (std::size_t g = 0; g < gates.size(); ++g)
+            if (chosen[g] >= 0) { terminal_nodes.insert(gates[g].choices[chosen[g]].node); terminal_nodes.insert(gates[g].choices[chosen[g]].cap); }
+        std::map<std::string, int> tally;
+        for (std::size_t e = 0; e < elements.size(); ++e) {
+            if (users[e].empty()) continue;
+            for (const Neighbour& neighbour : near[e])
+                for (int user : users[neighbour.other])
+                    for (int mine : users[e])
+                        if (user != mine) {
+                            bool a = terminal_nodes.count(static_cast<int>(e)), b = terminal_nodes.count(neighbour.other);
+                            std::string key = std::string(a && b ? "terminal-terminal" : (a || b) ? "terminal-wire" : "wire-wire") +
+                                              " layer " + std::to_string(elements[e].layer) + " x " + std::to_string(elements[e].box[0] / 2000 * 2);
+                            ++tally[key];
+                        }
+        }
+        for (auto& [key, number] : tally) std::cerr << "  " << key << ": " << number << "\n";
+    }
+    if (overused != 0)
+        fail(unsatisfiable, "routing " + name + ": " + std::to_string(overused) + " shapes still in conflict after " +
+                                std::to_string(iterations) + " rounds");
+
+    // Read the wires
+    GridRoute route;
+    for (std::size_t e = 0; e < elements.size(); ++e) {
+        if (users[e].empty()) continue;
+        const Element& element = elements[e];
+        if (element.layer == cut) {
+            route.via1.push_back(element.box);
+            ++route.jumpers;
+        } else if (element.layer == metal2) {
+            route.metal2.push_back(element.box);
+        } else {
+            route.metal1.push_back(element.box);
+        }
+        ++route.elements;
+        const std::string& net_name = names[users[e].front()];
+        if (element.kind == Kind::node && element.layer == metal1 && !route.label_points.count(net_name))
+            route.label_points[net_name] = {xs[element.column], row.track_y(tracks_low + element.track)};
+    }
+    route.pad_track.assign(pins.size(), -1);
+    route.pad_x.assign(pins.size(), 0);
+    for (std::size_t p = 0; p < pins.size(); ++p) {
+        if (gate_of[p] < 0) continue;
+        const Gate& gate = gates[gate_of[p]];
+        if (chosen[gate_of[p]] < 0) fail(unsatisfiable, "routing " + name + ": gate of " + pins[p].net + " got no contact");
+        const Choice& choice = gate.choices[chosen[gate_of[p]]];
+        route.pad_track[p] = tracks_low + choice.track;
+        route.pad_x[p] = gate.x + choice.step * shift;
+    }
+    for (int net = 1; net <= signals; ++net) {
+        if (run_of[net] < 0) continue;
+        const std::vector<int>& run = plans[net].runs[run_of[net]];
+        const Element& first = elements[run.front()];
+        const Element& last = elements[run.back()];
+        Length y = row.track_y(tracks_low + first.track);
+        route.port_boxes[names[net]] = {first.box[0], y - half, last.box[2], y + half};
+        route.label_points[names[net]] = {(xs[first.column] + xs[last.column]) / 2 / rules.grid * rules.grid, y};
+    }
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start_time).count();
+    (void)contact_stats;
+    route.stats = {{"level", "routing"}, {"name", name}, {"columns", column_count}, {"elements", elements.size()},
+                   {"near_pairs", pairs}, {"rounds", iteration}, {"vias", route.jumpers},
+                   {"metal2_shapes", route.metal2.size()},
+                   {"metal_elements", route.elements}, {"grown", grown}, {"seconds", seconds}, {"variables", 0}, {"assertions", 0},
+                   {"rlimit_used", 0}, {"checks", json::array()}};
+    return route;
+}
+
+}  // namespace knitflop

@@ -1,0 +1,1 @@
+# knitflop PCell library

@@ -1,0 +1,366 @@
+"""LEF abstract driver tests"""
+
+import os
+import random
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+DRIVER = REPOSITORY / "views" / "lef.sh"
+KIT_CELL = "sg13g2_dfrbp_1"
+CELL = "trial_dfrbp_1"
+STORAGE = "inner_node"
+PORTS = [
+    "CLK:input",
+    "D:input",
+    "RESET_B:input",
+    "Q:output",
+    "Q_N:output",
+    "VDD:inout:power",
+    "VSS:inout:ground",
+]
+NAMES = [port.split(":")[0] for port in PORTS]
+
+
+def kit_file(relative):
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / relative
+    assert path.is_file(), "kit file %s is missing" % path
+    return path
+
+
+def kit_gds():
+    return kit_file("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+
+
+def kit_lef():
+    return kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+
+
+def inside_point(region):
+    """Return a point inside the first polygon of region that has one at its box centre."""
+    for polygon in region.each():
+        centre = polygon.bbox().center()
+        if polygon.inside(centre):
+            return centre
+    raise AssertionError("no Metal1 polygon holds its own box centre")
+
+
+def trial_gds(folder, edit=None, name="trial.gds"):
+    """Copy the kit flip-flop renamed, with a storage-node text, into folder."""
+    source = db.Layout()
+    source.read(str(kit_gds()))
+    layout = db.Layout()
+    layout.dbu = source.dbu
+    cell = layout.create_cell(CELL)
+    cell.copy_tree(source.cell(KIT_CELL))
+
+    # Label a Metal1 shape that carries no pin
+    metal = db.Region(cell.shapes(layout.layer(8, 0))).merged()
+    pins = db.Region(cell.shapes(layout.layer(8, 2)))
+    point = inside_point(metal.not_interacting(pins))
+    cell.shapes(layout.layer(8, 25)).insert(db.Text(STORAGE, db.Trans(point)))
+
+    # Apply the case's edit
+    if edit is not None:
+        edit(layout, cell)
+    path = Path(folder) / name
+    layout.write(str(path))
+    print("wrote", path, "with", STORAGE, "at", point)
+    return path
+
+
+def run(gds, out, ports=PORTS, cell=CELL, environment=None, use_arguments=True):
+    env = dict(os.environ)
+    env.pop("PORTS", None)
+    env.update(environment or {})
+    command = [str(DRIVER), cell, str(gds), str(out)]
+    if use_arguments:
+        command += ports
+    else:
+        env["PORTS"] = " ".join(ports)
+    print("running:", " ".join(command), "" if use_arguments else "with PORTS=%r" % env["PORTS"])
+    result = subprocess.run(command, cwd=REPOSITORY, env=env, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    print("status %d\nstdout: %s\nstderr: %s" % (result.returncode, result.stdout, result.stderr))
+    return result
+
+
+def macro(text, name):
+    """Return the header values and pins of one LEF macro."""
+    found = re.search(r"^MACRO %s\n(.*?)\nEND %s\n" % (name, name), text, re.S | re.M)
+    assert found, "no MACRO %s" % name
+    body = found.group(1)
+    header = {}
+    for key in ("CLASS", "SIZE", "SITE", "SYMMETRY"):
+        value = re.search(r"^\s*%s (.*?) ;" % key, body, re.M)
+        header[key] = value.group(1) if value else None
+    pins = {}
+    for pin in re.finditer(r"^\s*PIN (\S+)\n(.*?)\n\s*END \1\n", body, re.S | re.M):
+        text = pin.group(2)
+        direction = re.search(r"DIRECTION (\w+)", text)
+        use = re.search(r"USE (\w+)", text)
+        shape = re.search(r"SHAPE (\w+)", text)
+        rectangles = [tuple(round(float(v), 3) for v in r.split())
+                      for r in re.findall(r"RECT ([-\d. ]+) ;", text)]
+        pins[pin.group(1)] = {
+            "direction": direction.group(1) if direction else None,
+            "use": use.group(1) if use else None,
+            "shape": shape.group(1) if shape else None,
+            "ports": text.count("PORT"),
+            "rectangles": rectangles,
+        }
+    return header, pins, body
+
+
+def size(value):
+    return tuple(float(v) for v in value.split(" BY "))
+
+
+def assert_fails(result, out, *words, status=1):
+    assert result.returncode == status
+    for word in words:
+        assert word in result.stderr, "%r not in stderr" % word
+    assert not out.exists()
+
+
+def stale(folder):
+    """Return an output path that already holds an old file."""
+    out = Path(folder) / "out.lef"
+    out.write_text("stale\n")
+    return out
+
+
+@pytest.fixture(scope="module")
+def trial(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lef")
+    gds = trial_gds(folder)
+    out = folder / "trial.lef"
+    result = run(gds, out)
+    assert result.returncode == 0
+    return folder, gds, out
+
+
+@pytest.fixture(scope="module")
+def kit():
+    print("reading", kit_lef())
+    return macro(kit_lef().read_text(), KIT_CELL)
+
+
+# Normal operation
+
+def test_header(trial, kit):
+    text = trial[2].read_text()
+    print("first line:", text.splitlines()[0])
+    assert text.startswith("# Generated by views/lef.sh from cell %s" % CELL)
+    header, pins, body = macro(text, CELL)
+    print("header", header, "kit", kit[0])
+    assert header["CLASS"] == "CORE"
+    assert header["SITE"] == "CoreSite"
+    assert header["SYMMETRY"] == "X Y"
+    assert size(header["SIZE"]) == size(kit[0]["SIZE"]) == (13.92, 3.78)
+
+
+def test_pins_match_kit(trial, kit):
+    header, pins, body = macro(trial[2].read_text(), CELL)
+    kit_pins = kit[1]
+    assert sorted(pins) == sorted(kit_pins) == sorted(NAMES)
+    for name, pin in pins.items():
+        print(name, pin["direction"], pin["use"], pin["rectangles"])
+        assert pin["direction"] == kit_pins[name]["direction"]
+        assert pin["use"] == kit_pins[name]["use"]
+
+        # Each pin box is one of the kit pin's rectangles
+        assert pin["rectangles"]
+        for rectangle in pin["rectangles"]:
+            assert rectangle in kit_pins[name]["rectangles"]
+
+
+def test_power_pins_abut(trial):
+    header, pins, body = macro(trial[2].read_text(), CELL)
+    shapes = {name: pin["shape"] for name, pin in pins.items()}
+    print("shapes", shapes)
+    assert shapes == {name: ("ABUTMENT" if name in ("VDD", "VSS") else None) for name in NAMES}
+
+
+def test_storage_label_not_pin(trial):
+    text = trial[2].read_text()
+    assert STORAGE not in text
+    header, pins, body = macro(text, CELL)
+    obstruction = body[body.index("\n  OBS\n"):]
+    print("obstruction layers", re.findall(r"LAYER (\S+) ;", obstruction))
+    assert "LAYER Metal1 ;" in obstruction
+
+
+def test_pin_order_follows_table(trial, tmp_path):
+    header, pins, body = macro(trial[2].read_text(), CELL)
+    assert list(pins) == NAMES
+
+    # Reverse the table
+    out = tmp_path / "reversed.lef"
+    result = run(trial[1], out, ports=PORTS[::-1])
+    assert result.returncode == 0
+    header, pins, body = macro(out.read_text(), CELL)
+    print("reversed order", list(pins))
+    assert list(pins) == NAMES[::-1]
+
+
+def test_ports_from_environment(trial, tmp_path):
+    out = tmp_path / "environment.lef"
+    result = run(trial[1], out, use_arguments=False)
+    assert result.returncode == 0
+    assert out.read_text() == trial[2].read_text()
+
+
+def test_second_pin_box_joins_pin(tmp_path):
+    def add_vss(layout, cell):
+        # Second VSS pin box on the rail's drop at x 12.635 to 12.895
+        cell.shapes(layout.layer(8, 2)).insert(db.Box(12635, 300, 12895, 1190))
+        cell.shapes(layout.layer(8, 25)).insert(db.Text("VSS", db.Trans(12765, 700)))
+
+    out = tmp_path / "out.lef"
+    result = run(trial_gds(tmp_path, add_vss), out)
+    assert result.returncode == 0
+    header, pins, body = macro(out.read_text(), CELL)
+    print("VSS", pins["VSS"])
+    assert list(pins) == NAMES
+    assert pins["VSS"]["ports"] == 2
+    assert sorted(pins["VSS"]["rectangles"]) == [(0.0, -0.22, 13.92, 0.22), (12.635, 0.3, 12.895, 1.19)]
+
+
+def test_scratch_removed(trial):
+    left = sorted((REPOSITORY / "build" / "lef").glob(CELL + ".*"))
+    print("left in build/lef:", left)
+    assert left == []
+
+
+# Failures
+
+def test_missing_gds(tmp_path):
+    out = stale(tmp_path)
+    assert_fails(run(tmp_path / "none.gds", out), out, "none.gds does not exist")
+
+
+def test_wrong_cell(trial, tmp_path):
+    out = stale(tmp_path)
+    assert_fails(run(trial[1], out, cell="trial_dfrbp_2"), out, "cell trial_dfrbp_2 is not in")
+
+
+def test_port_without_label(trial, tmp_path):
+    out = stale(tmp_path)
+    result = run(trial[1], out, ports=PORTS + ["SET_B:input"])
+    assert_fails(result, out, "has no label for port(s) SET_B")
+
+
+def test_label_without_pin_box(tmp_path):
+    def drop_d_box(layout, cell):
+        shapes = cell.shapes(layout.layer(8, 2))
+        for shape in list(shapes.each()):
+            if shape.is_box() and shape.box == db.Box(255, 1070, 600, 1890):
+                shapes.erase(shape)
+
+    out = stale(tmp_path)
+    result = run(trial_gds(tmp_path, drop_d_box), out)
+    assert_fails(result, out, "label(s) D of cell", "no pin box")
+
+
+def test_storage_label_named_as_port(trial, tmp_path):
+    out = stale(tmp_path)
+    result = run(trial[1], out, ports=PORTS + [STORAGE + ":input"])
+    assert_fails(result, out, "label(s) %s of cell" % STORAGE, "no pin box")
+
+
+def test_pin_missing_from_table(trial, tmp_path):
+    out = stale(tmp_path)
+    result = run(trial[1], out, ports=[port for port in PORTS if not port.startswith("Q_N:")])
+    assert_fails(result, out, "pin label(s) Q_N that the port table does not list")
+
+
+def test_no_boundary(tmp_path):
+    def drop_boundary(layout, cell):
+        cell.shapes(layout.layer(189, 4)).clear()
+
+    out = stale(tmp_path)
+    result = run(trial_gds(tmp_path, drop_boundary), out)
+    assert_fails(result, out, "has no placement boundary")
+
+
+def test_truncated_gds(trial, tmp_path):
+    gds = tmp_path / "truncated.gds"
+    gds.write_bytes(trial[1].read_bytes()[:5000])
+    out = stale(tmp_path)
+    assert_fails(run(gds, out), out, "Magic: Error while reading cell")
+
+
+def test_garbled_gds(tmp_path):
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(random.Random(1).randbytes(3000))
+    out = stale(tmp_path)
+    assert_fails(run(gds, out), out, "is not in")
+
+
+@pytest.mark.parametrize("entry, words", [
+    ("CLK", "is not NAME:CLASS or NAME:CLASS:USE"),
+    ("CLK:input:signal:extra", "is not NAME:CLASS or NAME:CLASS:USE"),
+    ("CLK:sideways", "class \"sideways\""),
+    ("CLK:input:wire", "use \"wire\""),
+    ("CLK[0]:input", "name other than letters, digits and _"),
+    (":input", "name other than letters, digits and _"),
+])
+def test_garbled_port_entry(trial, tmp_path, entry, words):
+    out = stale(tmp_path)
+    result = run(trial[1], out, ports=[entry] + PORTS[1:])
+    assert_fails(result, out, words)
+
+
+def test_duplicate_port(trial, tmp_path):
+    out = stale(tmp_path)
+    assert_fails(run(trial[1], out, ports=PORTS + ["CLK:input"]), out, "CLK appears twice")
+
+
+def test_no_ports(trial, tmp_path):
+    out = stale(tmp_path)
+    assert_fails(run(trial[1], out, ports=[], use_arguments=False), out, "no ports given")
+
+
+def test_too_few_arguments(trial, tmp_path):
+    command = [str(DRIVER), CELL, str(trial[1])]
+    print("running:", " ".join(command))
+    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    print("status %d\nstderr: %s" % (result.returncode, result.stderr))
+    assert result.returncode == 2
+    assert result.stderr.startswith("usage: views/lef.sh CELL GDS OUT.lef")
+
+
+def test_missing_output_folder(trial, tmp_path):
+    out = tmp_path / "none" / "out.lef"
+    assert_fails(run(trial[1], out), out, "output folder")
+
+
+def test_magic_missing(trial, tmp_path):
+    out = stale(tmp_path)
+    result = run(trial[1], out, environment={"MAGIC": str(tmp_path / "nomagic")})
+    assert_fails(result, out, "is not on PATH")
+
+
+@pytest.mark.parametrize("status, words", [
+    (0, "Magic wrote no LEF for %s" % CELL),
+    (3, "Magic stopped with status 3"),
+])
+def test_magic_writes_nothing(trial, tmp_path, status, words):
+    fake = tmp_path / "fakemagic"
+    fake.write_text("#!/bin/sh\nexit %d\n" % status)
+    fake.chmod(0o755)
+    out = stale(tmp_path)
+    result = run(trial[1], out, environment={"MAGIC": str(fake)})
+    assert_fails(result, out, words)
+
+
+def test_tools_present():
+    # A missing Magic would make every case above fail, this names the cause
+    assert shutil.which(os.environ.get("MAGIC", "magic")), "Magic is not on PATH"

@@ -1,0 +1,162 @@
+"""PCell library tests"""
+
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPOSITORY / "pcells"))
+
+from knitflop import engine, library, primitives, recipe  # noqa: E402
+
+# Every primitive PCell, each with its default parameters
+PRIMITIVES = [
+    ("Stack", {}),
+    ("Stack", {"function": "buffer"}),
+    ("Stack", {"function": "nand2"}),
+    ("TransmissionGate", {}),
+    ("ClockedInverter", {}),
+    ("DiceCore", {}),
+    ("CElement", {}),
+]
+
+DRAWN = ["Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing"]
+
+
+@pytest.fixture(scope="module")
+def template():
+    with open(engine.TEMPLATE) as stream:
+        return json.load(stream)
+
+
+def fresh_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def shapes_on(layout, cell, pair):
+    index = layout.find_layer(*pair)
+    if index is None:
+        return []
+    return list(cell.shapes(index).each())
+
+
+@pytest.mark.parametrize("pcell, parameters", PRIMITIVES, ids=lambda value: str(value))
+def test_primitive_draws_on_template_layers(pcell, parameters, template):
+    print("building %s %s with template %s" % (pcell, parameters, engine.TEMPLATE))
+    layout = fresh_layout()
+    cell = library.create(layout, pcell, parameters)
+
+    # Check the drawn layers
+    layers = template["layers"]
+    for name in DRAWN:
+        found = shapes_on(layout, cell, layers[name])
+        print("  %-16s %s: %d shapes" % (name, layers[name], len(found)))
+        assert found, "%s drew nothing on %s %s" % (pcell, name, layers[name])
+
+    # Check the boundary height
+    boundaries = shapes_on(layout, cell, layers["prBoundary.boundary"])
+    assert len(boundaries) == 1, "expected one prBoundary, found %d" % len(boundaries)
+    height = boundaries[0].bbox().height() * layout.dbu
+    print("  prBoundary height %.3f um, row height %.3f um" % (height, template["row"]["height"]))
+    assert height == pytest.approx(template["row"]["height"], abs=layout.dbu / 2)
+
+
+def test_flipflop_with_missing_recipe_fails():
+    with pytest.raises(library.PCellError, match="recipe cells/missing/missing.py does not exist"):
+        library.create(fresh_layout(), "FlipFlop", {"recipe": "cells/missing/missing.py"})
+
+
+def test_flipflop_without_recipe_fails():
+    with pytest.raises(library.PCellError, match="no recipe given"):
+        library.create(fresh_layout(), "FlipFlop", {})
+
+
+def test_engine_failure_reaches_the_caller():
+    # A width under the model's least width is bad input to the engine
+    with pytest.raises(library.PCellError, match="bad input"):
+        library.create(fresh_layout(), "Stack", {"nmos": 0.05})
+
+
+def test_unknown_pcell_fails():
+    with pytest.raises(library.PCellError):
+        library.create(fresh_layout(), "NoSuchCell", {})
+
+
+def test_series_nets_are_not_ports():
+    nand = primitives.nand2("nand2", "A", "B", "Y", "stack")
+    assert library.series_nets(nand) == {"stack"}
+    inverter = primitives.inverter("inverter", "A", "Y")
+    assert library.series_nets(inverter) == set()
+
+    # A net on an nmos and a pmos diffusion needs a wire, so it stays a port
+    gate = primitives.transmission_gate("gate", "A", "Z", "EN", "EN_N")
+    assert library.series_nets(gate) == set()
+    document = library.standalone_problem("trial", gate)
+    assert document["ports"] == ["A", "EN", "EN_N", "Z", "VDD", "VSS"]
+    assert document["nets"] == []
+
+    core = primitives.dice_core("latch", "ab", {"a": ("p", "n"), "c": ("q", "m")}, "R")
+    assert library.series_nets(core) == {"latch_a_pull_up", "latch_a_pull_down", "latch_a_reset"}
+
+
+def write_recipe(tmp_path, name, text):
+    folder = tmp_path / name
+    folder.mkdir()
+    path = folder / (name + ".py")
+    path.write_text(text)
+    return str(path)
+
+
+GOOD_RECIPE = """
+from knitflop.primitives import inverter, nets_of
+CELL = "trial"
+PORTS = ["A", "Y", "VDD", "VSS"]
+PRIMITIVES = [inverter("first", "A", "Y")]
+NETS = sorted(nets_of(PRIMITIVES) - set(PORTS))
+KEEP_APART = []
+LABELS = []
+"""
+
+
+def test_recipe_problem(tmp_path):
+    loaded = recipe.load(write_recipe(tmp_path, "trial", GOOD_RECIPE))
+    document = recipe.problem(loaded)
+    assert document["cell"] == "trial"
+    assert document["ports"] == ["A", "Y", "VDD", "VSS"]
+    assert document["solver"] == engine.SOLVER
+
+
+def test_recipe_of_the_first_cell_loads():
+    loaded = recipe.load("cells/knitflop_dfrbp_1/knitflop_dfrbp_1.py")
+    document = recipe.problem(loaded)
+    print("knitflop_dfrbp_1: %d primitives, %d keep-apart pairs"
+          % (len(document["primitives"]), len(document["keep_apart"])))
+    assert document["cell"] == "knitflop_dfrbp_1"
+
+
+def test_recipe_lacking_a_constant_fails(tmp_path):
+    path = write_recipe(tmp_path, "trial", GOOD_RECIPE.replace("LABELS = []", ""))
+    with pytest.raises(recipe.RecipeError, match="lacks LABELS"):
+        recipe.load(path)
+
+
+def test_garbled_recipe_fails(tmp_path):
+    path = write_recipe(tmp_path, "trial", GOOD_RECIPE + "\nPORTS = [\n")
+    with pytest.raises(recipe.RecipeError, match="does not load: SyntaxError"):
+        recipe.load(path)
+
+
+def test_recipe_for_another_cell_fails(tmp_path):
+    path = write_recipe(tmp_path, "other", GOOD_RECIPE)
+    with pytest.raises(recipe.RecipeError, match="names cell trial, expected other"):
+        recipe.load(path)
+
+
+def test_empty_recipe_path_fails():
+    with pytest.raises(recipe.RecipeError, match="no recipe given"):
+        recipe.load("")

@@ -1,0 +1,84 @@
+# knitflop
+
+knitflop is a library of flip-flops for the IHP SG13G2 process that survive a single particle strike. Each flip-flop is a master-slave pair of dual interlocked storage cells (DICE) with a C-element output stage. The cells are drawn in the 3.78 um row of the kit's sg13g2_stdcell library, so they abut the kit's cells and a block router places them like any other cell. The layout is generated. A C++ engine solves device order, gate columns and Metal1 and Metal2 routing in z3, and a KLayout PCell library draws what the engine returns. Every view is rebuilt from source, and the sign-off tool `signoff` judges the result.
+
+## Setting up
+
+You need a Debian machine with the ihp-sg13g2 kit under `$PDK_ROOT` and the tools KLayout, Magic, ngspice, CMake, a C++17 compiler and `signoff` on your PATH. The project does not install `signoff`. It is part of the machine.
+
+On a fresh machine you run these two commands in the repository.
+
+```
+apt-get update && apt-get install -y nlohmann-json3-dev
+python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
+```
+
+The Makefile takes the kit's folder from the environment and stops when `PDK_ROOT` is not set.
+
+## Building
+
+`make` builds the engine, writes the row template, draws every cell and writes its views under build/.
+
+| Target | Does |
+|---|---|
+| `make` | the engine, the template, the GDS, LEF and extracted netlist of each cell, and the virtual environment when requirements.txt has changed |
+| `make engine` | builds build/cmake/knitflop_engine |
+| `make gds` | draws build/gds/CELL.gds for each cell |
+| `make lef` | writes build/views/CELL.lef from the GDS with Magic |
+| `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
+| `make views` | copies each built LEF to cells/CELL/CELL.lef, for committing |
+| `make test` | `make`, the engine's unit tests, the Python tests, then `signoff run signoff/knitflop.toml` |
+| `make clean` | removes build/ |
+
+Each step prints one line with its CPU time (user and system time of the step and its children) and its wall time, in the form `step gds CELL: cpu U s wall W s`. The targets track real file dependencies, so you can run them in parallel with `make -j`.
+
+## Testing and sign-off
+
+`make test` runs every test and then `signoff run`. The last line of the sign-off run is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` also ends with status 0, but it means that some checks fail and are listed as pending.
+
+signoff/pending lists every figure that is not met yet and every planned cell, study and fault that is not built yet, one row each with its reason.
+
+CI runs `.ci/run` in a fresh clone. It installs the Debian packages and the virtual environment, then runs `make test`.
+
+## Drawing cells yourself
+
+You can load the PCell library into the KLayout editor.
+
+```
+klayout -e -rm pcells/knitflop/library.py
+```
+
+The library knitflop then offers these PCells.
+
+| PCell | Draws | Parameters |
+|---|---|---|
+| Stack | an inverter, a buffer or a two-input NAND | function, nets, nmos and pmos widths |
+| TransmissionGate | an nmos and a pmos in parallel | the two sides, both gates, widths |
+| ClockedInverter | an inverter with a clocked device on each side | input, output, both clocks, widths |
+| DiceCore | two or four nodes of a DICE latch | latch name, nodes, hold clocks, reset, widths |
+| CElement | a C-element with one keeper inverter | inputs, output, keeper input, widths |
+| FlipFlop | a whole cell | recipe, the path of cells/CELL/CELL.py |
+
+Every PCell writes a problem, calls the engine and draws its solution. Solutions are kept in build/engine/ and reused only while the problem, the kit's rule values, the row template and the engine binary are unchanged.
+
+## Cells
+
+| Cell | Function | Ports |
+|---|---|---|
+| knitflop_dfrbp_1 | D flip-flop with active-low reset | CLK D RESET_B Q Q_N VDD VSS |
+
+## Repository layout
+
+```
+Makefile  README.md  requirements.txt  .ci/run
+engine/            layout engine in C++ with its CMake build
+tech/              template.py and the row template it writes
+pcells/            build.py and the knitflop PCell library
+cells/CELL/        schematic, recipe, LEF and Verilog of each cell
+views/             LEF writer
+benches/           simulation benches
+scripts/           build helpers
+signoff/           sign-off configuration, locked limits and pending list
+tests/             Python tests and their inputs
+reports/           short reports
+```
