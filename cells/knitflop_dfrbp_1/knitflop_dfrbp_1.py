@@ -9,10 +9,6 @@ PORTS = ["CLK", "D", "RESET_B", "Q", "Q_N", "VDD", "VSS"]
 # No specification row states it yet; the spacing measurement will judge the drawn figure.
 APART = 1.0
 
-# Clocks that cut each written node's feedback while its latch is written
-MASTER_HOLD = {"a": ("clock_a_n", "clock_a_p"), "c": ("clock_c_n", "clock_c_p")}
-SLAVE_HOLD = {"a": ("clock_a_p", "clock_a_n"), "c": ("clock_c_p", "clock_c_n")}
-
 PRIMITIVES = [
     # Separate clock buffers for the a side and the c side
     buffer("clock_buffer_a", "CLK", "clock_a_n", "clock_a_p"),
@@ -24,14 +20,14 @@ PRIMITIVES = [
     # Master latch, its core split so that a and c can stand apart
     transmission_gate("master_a_pass", "data_n", "master_a", "clock_a_n", "clock_a_p"),
     transmission_gate("master_c_pass", "data_n", "master_c", "clock_c_n", "clock_c_p"),
-    dice_core("master", "ab", MASTER_HOLD, "RESET_B"),
-    dice_core("master", "cd", MASTER_HOLD, "RESET_B"),
+    dice_core("master", "ab", "RESET_B"),
+    dice_core("master", "cd", "RESET_B"),
 
     # Slave latch, written from the master's a and c
     transmission_gate("slave_a_pass", "master_a", "slave_a", "clock_a_p", "clock_a_n"),
     transmission_gate("slave_c_pass", "master_c", "slave_c", "clock_c_p", "clock_c_n"),
-    dice_core("slave", "ab", SLAVE_HOLD, "RESET_B"),
-    dice_core("slave", "cd", SLAVE_HOLD, "RESET_B"),
+    dice_core("slave", "ab", "RESET_B"),
+    dice_core("slave", "cd", "RESET_B"),
 
     # Output C-elements with the back-to-back keeper
     c_element("output_q", "slave_a", "slave_c", "Q", "Q_N"),

@@ -108,6 +108,10 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
     // Mirror images are equal: keep the first device in the left half
     model.add(2 * position[0] <= width, "placement: symmetry");
 
+    // No primitive is wider than the cell may be
+    if (problem.max_sites > 0)
+        model.add(width <= grid(problem.max_sites * row_template.site_width), "placement: cell edges");
+
     // Order devices of one row, sharing diffusion where nets and widths agree
     std::vector<z3::expr> shares;
     std::vector<std::vector<z3::expr>> drain_shared(size), source_shared(size);
@@ -227,8 +231,15 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
         }
     }
 
-    // Find a first layout
-    if (model.check({}, "first layout") == z3::unsat) model.unsat("the primitive's layout");
+    // Find a first layout. The Metal1 routing of the primitive alone only guides its shape toward
+    // one that the cell can reach; where it cannot be had, the primitive is placed without it and
+    // the cell's router does all the work.
+    bool routed_alone = true;
+    if (model.check({}, "first layout") == z3::unsat) {
+        model.disable("routing");
+        routed_alone = false;
+        if (model.check({}, "first layout without its own routing") == z3::unsat) model.unsat("the primitive's layout");
+    }
 
     // Prove the least width
     std::int64_t low = 0, high = model.value(width);
@@ -306,7 +317,8 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
         solution.placed.push_back({devices[d], x, model.truth(flipped[d])});
     }
     solution.width = highest;
-    ChannelResult routes = channel.extract();
+    ChannelResult routes;
+    if (routed_alone) routes = channel.extract();
 
     // Collect the slots and the pins in the primitive's frame
     std::map<Length, Slot> slots;
@@ -391,6 +403,7 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
     solution.stats["width_proved"] = true;
     solution.stats["breaks"] = solution.breaks;
     solution.stats["breaks_proved"] = true;
+    solution.stats["routed_alone"] = routed_alone;
     return solution;
 }
 

@@ -52,11 +52,7 @@ Rules read_rules(const std::string& table_path) {
         return found->second;
     };
     rules.grid = static_cast<Length>(std::llround(number("grid") * 1000.0));
-    auto take = [&](const std::string& key) {
-        Length value = to_nm(number(key), rules.grid, "rule " + key);
-        rules.resolved[key] = value;
-        return value;
-    };
+    auto take = [&](const std::string& key) { return to_nm(number(key), rules.grid, "rule " + key); };
 
     // Resolve every value the engine draws with
     rules.activ_space = take("Act_b");
@@ -97,8 +93,22 @@ Rules read_rules(const std::string& table_path) {
 
     rules.metal1_area = number("M1_d") * 1e6;
     rules.metal2_area = number("Mn_d") * 1e6;
-    rules.resolved["M1_d_nm2"] = static_cast<Length>(std::llround(rules.metal1_area));
-    rules.resolved["Mn_d_nm2"] = static_cast<Length>(std::llround(rules.metal2_area));
+
+    // Record the values as the engine holds them, for the cache key
+    rules.resolved = {
+        {"Act_b", rules.activ_space}, {"Act_c", rules.activ_extension}, {"Gat_b", rules.gate_space},
+        {"Gat_c", rules.gate_endcap}, {"Gat_d", rules.gate_to_activ}, {"Gat_a1", rules.nmos_length_min},
+        {"Gat_a2", rules.pmos_length_min}, {"Cnt_a", rules.contact}, {"Cnt_b", rules.contact_space},
+        {"Cnt_c", rules.activ_enclosure}, {"Cnt_d", rules.poly_enclosure}, {"Cnt_e", rules.contact_poly_to_activ},
+        {"Cnt_f", rules.contact_to_gate}, {"pSD_c", rules.psd_pactiv_enclosure}, {"pSD_d", rules.psd_nactiv_space},
+        {"pSD_i", rules.psd_pgate_enclosure}, {"pSD_j", rules.psd_ngate_space}, {"NW_c", rules.nwell_pactiv_enclosure},
+        {"NW_d", rules.nwell_nactiv_space}, {"M1_a", rules.metal1_width}, {"M1_b", rules.metal1_space},
+        {"M1_c", rules.metal1_enclosure}, {"M1_c1", rules.metal1_endcap}, {"M1_e", rules.metal1_wide_space},
+        {"V1_a", rules.via1}, {"V1_b", rules.via1_space}, {"V1_c", rules.via1_enclosure}, {"V1_c1", rules.via1_endcap},
+        {"Mn_a", rules.metal2_width}, {"Mn_b", rules.metal2_space}, {"Mn_c", rules.metal2_enclosure},
+        {"Vn_c1", rules.metal2_endcap}, {"grid", rules.grid},
+        {"M1_d_nm2", static_cast<Length>(std::llround(rules.metal1_area))},
+        {"Mn_d_nm2", static_cast<Length>(std::llround(rules.metal2_area))}};
     return rules;
 }
 

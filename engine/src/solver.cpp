@@ -62,7 +62,11 @@ z3::check_result Model::check(const std::vector<z3::expr>& bounds, const std::st
 
     // Check with every group and the bounds assumed
     z3::expr_vector assumptions(context);
-    for (auto& [group, literal] : groups_) assumptions.push_back(literal);
+    for (auto& [group, literal] : groups_) {
+        bool off = false;
+        for (const std::string& prefix : disabled_) off = off || group.rfind(prefix, 0) == 0;
+        if (!off) assumptions.push_back(literal);
+    }
     std::vector<z3::expr> bound_literals;
     for (std::size_t index = 0; index < bounds.size(); ++index) {
         z3::expr literal = context.bool_const(("bound:" + purpose + ":" + std::to_string(checks_) + ":" +

@@ -32,6 +32,9 @@ class Model {
     // Assert a fact inside a named constraint group
     void add(const z3::expr& fact, const std::string& group);
 
+    // Leave every group whose name starts with this prefix out of later checks
+    void disable(const std::string& prefix) { disabled_.push_back(prefix); }
+
     // Check under the budget; bounds are extra facts for this check only
     z3::check_result check(const std::vector<z3::expr>& bounds, const std::string& purpose);
     z3::model model() const { return solver_.get_model(); }
@@ -55,6 +58,7 @@ class Model {
     int checks_ = 0;
     json checks_log_ = json::array();
     std::vector<std::string> last_core_;
+    std::vector<std::string> disabled_;
 };
 
 // Sum of 0/1 terms

@@ -166,14 +166,9 @@ class DiceCore(EnginePCell):
         self.net("latch", "Latch name", "latch")
         self.param("part", self.TypeString, "Nodes", default="ab",
                    choices=[["a and b", "ab"], ["c and d", "cd"], ["all four", "all"]])
-        self.net("a_pmos_clock", "Hold clock of a, pmos", "clock_a_n")
-        self.net("a_nmos_clock", "Hold clock of a, nmos", "clock_a_p")
-        self.net("c_pmos_clock", "Hold clock of c, pmos", "clock_c_n")
-        self.net("c_nmos_clock", "Hold clock of c, nmos", "clock_c_p")
         self.net("reset", "Reset (empty for none)", "RESET_B")
-        self.width("nmos", "Node nmos width", 0.5)
+        self.width("nmos", "Node nmos width", 0.3)
         self.width("pmos", "Node pmos width", 0.3)
-        self.width("hold", "Hold device width", 0.5)
         self.width("reset_nmos", "Reset nmos width", 0.5)
         self.width("reset_pmos", "Reset pmos width", 0.3)
 
@@ -181,9 +176,8 @@ class DiceCore(EnginePCell):
         return "DiceCore(%s %s)" % (self.latch, self.part)
 
     def problem(self):
-        hold = {"a": (self.a_pmos_clock, self.a_nmos_clock), "c": (self.c_pmos_clock, self.c_nmos_clock)}
-        item = primitives.dice_core(self.latch, self.part, hold, self.reset or None,
-                                    nmos=self.nmos, pmos=self.pmos, hold=self.hold,
+        item = primitives.dice_core(self.latch, self.part, self.reset or None,
+                                    nmos=self.nmos, pmos=self.pmos,
                                     reset_nmos=self.reset_nmos, reset_pmos=self.reset_pmos)
         return standalone_problem("knitflop_dice_core_" + self.part, item)
 

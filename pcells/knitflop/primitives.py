@@ -21,32 +21,40 @@ def inverter(name, input, output, nmos=0.5, pmos=0.5):
     ])
 
 
-def buffer(name, input, middle, output, nmos=0.5, pmos=0.5):
+def fingers_of(name, count):
+    """Names of a device's parallel fingers."""
+    return [name] if count == 1 else ["%s_%d" % (name, index + 1) for index in range(count)]
+
+
+def buffer(name, input, middle, output, nmos=0.5, pmos=0.5, fingers=1):
     """Two stacks in a row: input to middle, middle to output."""
-    return primitive(name, "stack", [
-        device("MN_" + middle, NMOS, nmos, middle, input, "VSS"),
-        device("MP_" + middle, PMOS, pmos, middle, input, "VDD"),
-        device("MN_" + output, NMOS, nmos, output, middle, "VSS"),
-        device("MP_" + output, PMOS, pmos, output, middle, "VDD"),
-    ])
+    devices = []
+    for net, gate in ((middle, input), (output, middle)):
+        for finger in fingers_of("MN_" + net, fingers):
+            devices.append(device(finger, NMOS, nmos, net, gate, "VSS"))
+        for finger in fingers_of("MP_" + net, fingers):
+            devices.append(device(finger, PMOS, pmos, net, gate, "VDD"))
+    return primitive(name, "stack", devices)
 
 
-def nand2(name, first, second, output, stack, nmos=0.5, pmos=0.5):
-    """Stack of two nmos in series and two pmos in parallel."""
-    return primitive(name, "stack", [
-        device("MN_%s_%s" % (name, first), NMOS, nmos, output, first, stack),
-        device("MN_%s_%s" % (name, second), NMOS, nmos, stack, second, "VSS"),
-        device("MP_%s_%s" % (name, first), PMOS, pmos, output, first, "VDD"),
-        device("MP_%s_%s" % (name, second), PMOS, pmos, output, second, "VDD"),
-    ])
+def nand2(name, first, second, output, stack, nmos=0.5, pmos=0.5, fingers=1):
+    """Stack of two nmos in series and two pmos in parallel, each device in parallel fingers."""
+    devices = []
+    for finger in fingers_of("MN_%s_%s" % (name, first), fingers):
+        devices.append(device(finger, NMOS, nmos, output, first, stack))
+    for finger in fingers_of("MN_%s_%s" % (name, second), fingers):
+        devices.append(device(finger, NMOS, nmos, stack, second, "VSS"))
+    for gate in (first, second):
+        for finger in fingers_of("MP_%s_%s" % (name, gate), fingers):
+            devices.append(device(finger, PMOS, pmos, output, gate, "VDD"))
+    return primitive(name, "stack", devices)
 
 
-def transmission_gate(name, side, other, nmos_gate, pmos_gate, nmos=0.5, pmos=0.5):
-    """One nmos and one pmos in parallel, gated by opposite clock phases."""
-    return primitive(name, "transmission_gate", [
-        device("MN_" + name, NMOS, nmos, side, nmos_gate, other),
-        device("MP_" + name, PMOS, pmos, side, pmos_gate, other),
-    ])
+def transmission_gate(name, side, other, nmos_gate, pmos_gate, nmos=0.5, pmos=0.5, fingers=1):
+    """Nmos and pmos in parallel, gated by opposite clock phases, each in parallel fingers."""
+    devices = [device(finger, NMOS, nmos, side, nmos_gate, other) for finger in fingers_of("MN_" + name, fingers)]
+    devices += [device(finger, PMOS, pmos, side, pmos_gate, other) for finger in fingers_of("MP_" + name, fingers)]
+    return primitive(name, "transmission_gate", devices)
 
 
 def clocked_inverter(name, input, output, nmos_clock, pmos_clock, nmos=0.5, pmos=0.5):
@@ -59,13 +67,12 @@ def clocked_inverter(name, input, output, nmos_clock, pmos_clock, nmos=0.5, pmos
     ])
 
 
-def dice_nodes(latch, nodes, hold_clocks, reset, nmos=0.5, pmos=0.3, hold=0.5, reset_nmos=0.5, reset_pmos=0.3):
+def dice_nodes(latch, nodes, reset, nmos=0.3, pmos=0.3, reset_nmos=0.5, reset_pmos=0.3):
     """Devices of some nodes of a DICE ring a, b, c, d.
 
     Each node has a pmos gated by the node before it and an nmos gated by the node after it.
-    Nodes a and c are the written pair: their feedback is cut by clocked hold devices while
-    the latch is written, and reset forces them high through a parallel pmos and a series nmos.
-    hold_clocks maps a and c to (pmos clock, nmos clock).
+    Nodes a and c are the written pair. Reset forces them high through a parallel pmos and an nmos
+    in series with the pull-down.
     """
     ring = ["a", "b", "c", "d"]
     devices = []
@@ -73,32 +80,24 @@ def dice_nodes(latch, nodes, hold_clocks, reset, nmos=0.5, pmos=0.3, hold=0.5, r
         net = "%s_%s" % (latch, node)
         before = "%s_%s" % (latch, ring[(ring.index(node) - 1) % 4])
         after = "%s_%s" % (latch, ring[(ring.index(node) + 1) % 4])
-        if node in hold_clocks:
-            pmos_clock, nmos_clock = hold_clocks[node]
-            up, down, cut = net + "_pull_up", net + "_pull_down", net + "_reset"
+        written = node in ("a", "c") and reset
+        down = net + "_reset" if written else "VSS"
+        devices += [
+            device("MP_" + net, PMOS, pmos, net, before, "VDD"),
+            device("MN_" + net, NMOS, nmos, net, after, down),
+        ]
+        if written:
             devices += [
-                device("MP_" + net, PMOS, pmos, net, before, up),
-                device("MP_%s_hold" % net, PMOS, hold, up, pmos_clock, "VDD"),
-                device("MN_" + net, NMOS, nmos, net, after, down),
-                device("MN_%s_hold" % net, NMOS, hold, down, nmos_clock, cut if reset else "VSS"),
-            ]
-            if reset:
-                devices += [
-                    device("MP_%s_reset" % net, PMOS, reset_pmos, net, reset, "VDD"),
-                    device("MN_%s_reset" % net, NMOS, reset_nmos, cut, reset, "VSS"),
-                ]
-        else:
-            devices += [
-                device("MP_" + net, PMOS, pmos, net, before, "VDD"),
-                device("MN_" + net, NMOS, nmos, net, after, "VSS"),
+                device("MP_%s_reset" % net, PMOS, reset_pmos, net, reset, "VDD"),
+                device("MN_%s_reset" % net, NMOS, reset_nmos, down, reset, "VSS"),
             ]
     return devices
 
 
-def dice_core(latch, part, hold_clocks, reset, **widths):
+def dice_core(latch, part, reset, **widths):
     """DICE core, whole or split into halves that the cell level can place apart."""
     nodes = {"all": "abcd", "ab": "ab", "cd": "cd"}[part]
-    return primitive("%s_core_%s" % (latch, part), "dice_core", dice_nodes(latch, nodes, hold_clocks, reset, **widths))
+    return primitive("%s_core_%s" % (latch, part), "dice_core", dice_nodes(latch, nodes, reset, **widths))
 
 
 def c_element(name, first, second, output, keeper_input, nmos=0.5, pmos=0.5, keeper_nmos=0.3, keeper_pmos=0.3):
