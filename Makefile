@@ -58,8 +58,10 @@ $(TEMPLATE): tech/template.py $(VENV)
 
 # Build the engine
 # CMake tracks the sources itself and may leave the binary as it is, so the
-# binary is touched to mark it current.
+# binary is touched to mark it current. A build folder copied from another
+# checkout (as signoff's fault copies are) is configured afresh.
 $(ENGINE): $(ENGINE_SOURCES) $(VENV)
+	grep -qs "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/engine$$" build/cmake/CMakeCache.txt || rm -rf build/cmake
 	$(TIMED) "engine configure" $(CMAKE) -S engine -B build/cmake -DPYTHON=$(CURDIR)/$(PYTHON)
 	$(TIMED) "engine build" $(CMAKE) --build build/cmake -j2
 	touch $@

@@ -291,7 +291,7 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
     solution.stats["placement_width_proved"] = true;
 
     // Route; where the grid is full, open every break by one more site and try again
-    int attempts = 4;
+    int attempts = 8;
     for (int spread = 0; spread < attempts; ++spread) {
         Length extra = 0;
         std::vector<Length> moved(size);

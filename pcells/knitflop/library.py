@@ -100,6 +100,7 @@ class Stack(EnginePCell):
         self.net("output", "Output", "Y")
         self.width("nmos", "nmos width", 0.5)
         self.width("pmos", "pmos width", 0.5)
+        self.param("fingers", self.TypeInt, "Parallel fingers (buffer, nand2)", default=1)
 
     def display_text_impl(self):
         return "Stack(%s %s)" % (self.function, self.output)
@@ -108,9 +109,10 @@ class Stack(EnginePCell):
         if self.function == "inverter":
             item = primitives.inverter("inverter", self.first, self.output, self.nmos, self.pmos)
         elif self.function == "buffer":
-            item = primitives.buffer("buffer", self.first, self.middle, self.output, self.nmos, self.pmos)
+            item = primitives.buffer("buffer", self.first, self.middle, self.output, self.nmos, self.pmos, self.fingers)
         elif self.function == "nand2":
-            item = primitives.nand2("nand2", self.first, self.second, self.output, self.stack, self.nmos, self.pmos)
+            item = primitives.nand2("nand2", self.first, self.second, self.output, self.stack, self.nmos, self.pmos,
+                                    self.fingers)
         else:
             raise PCellError("function %s is none of inverter, buffer, nand2" % self.function)
         return standalone_problem("knitflop_" + self.function, item)
@@ -127,13 +129,14 @@ class TransmissionGate(EnginePCell):
         self.net("pmos_gate", "pmos gate", "EN_N")
         self.width("nmos", "nmos width", 0.5)
         self.width("pmos", "pmos width", 0.5)
+        self.param("fingers", self.TypeInt, "Parallel fingers", default=1)
 
     def display_text_impl(self):
         return "TransmissionGate(%s %s)" % (self.side, self.other)
 
     def problem(self):
         item = primitives.transmission_gate("transmission_gate", self.side, self.other,
-                                            self.nmos_gate, self.pmos_gate, self.nmos, self.pmos)
+                                            self.nmos_gate, self.pmos_gate, self.nmos, self.pmos, self.fingers)
         return standalone_problem("knitflop_transmission_gate", item)
 
 

@@ -55,11 +55,33 @@ The library knitflop then offers these PCells.
 | Stack | an inverter, a buffer or a two-input NAND | function, nets, nmos and pmos widths |
 | TransmissionGate | an nmos and a pmos in parallel | the two sides, both gates, widths |
 | ClockedInverter | an inverter with a clocked device on each side | input, output, both clocks, widths |
-| DiceCore | two or four nodes of a DICE latch | latch name, nodes, hold clocks, reset, widths |
+| DiceCore | two or four nodes of a DICE latch | latch name, nodes, reset, widths |
 | CElement | a C-element with one keeper inverter | inputs, output, keeper input, widths |
 | FlipFlop | a whole cell | recipe, the path of cells/CELL/CELL.py |
 
 Every PCell writes a problem, calls the engine and draws its solution. Solutions are kept in build/engine/ and reused only while the problem, the kit's rule values, the row template and the engine binary are unchanged.
+
+## How the engine lays out a cell
+
+The engine reads a cell problem (its primitives and their devices, ports, keep-apart pairs and labels) and the kit's rule table and MOS model library, and writes exact geometry in nanometres on the kit's 5 nm grid. It works at three levels.
+
+| Level | Solves | With |
+|---|---|---|
+| primitive | order, orientation and slot of each device, diffusion sharing, gate positions, keep-apart pairs inside the primitive | z3, least width then fewest diffusion breaks, both proved |
+| cell | order and flip of the primitives, sharing across their edges, keep-apart pairs between them | exact dynamic programming over the set of primitives placed so far, lightest crowded junction, then least width, then fewest breaks |
+| routing | gate contact places and tracks with z3, then every wire on a grid of Metal1 tracks and columns and Metal2 above them | negotiated congestion, a counted number of rounds, opening breaks where shapes stay in conflict |
+
+Every z3 solve runs under one resource limit (rlimit, a count) and a fixed seed, so a run is repeatable. The engine prints the statistics of every solve, and the solution JSON keeps them in full.
+
+| Exit code | Meaning |
+|---|---|
+| 0 | solved; the solution is written |
+| 1 | bad input, named by its field; nothing is written |
+| 2 | unsat or no routing, with the failing constraint groups; nothing is written |
+| 3 | undecided |
+| 4 | resource limit reached; nothing is written |
+
+The plan asks for z3 at the cell level and for Metal2 only vertically at site columns. Neither held for this flip-flop. The z3 forms of the cell level did not prove the least width of its 13 primitives within the CI budget, and up to eleven nets cross one junction against six Metal1 tracks, so Metal2 runs in both directions at every grid column. All Metal2 is obstruction in the LEF. signoff/pending lists both, with gate poly that never jumps between columns.
 
 ## Cells
 
