@@ -64,12 +64,18 @@ def shared_clock_buffer(line):
     return re.sub(r"\bclock_c_p\b", "clock_a_p", line)
 
 
-def without_hold_devices(line):
-    """The latches without their clocked hold devices, as a 56-device DICE written against its feedback"""
-    if line.startswith("M") and line.split()[0].endswith("_hold"):
+def slave_from_master_nodes(line):
+    """The slave gates fed straight from master_a and master_c, without the drive inverters"""
+    if line.startswith("M") and re.fullmatch(r"M[NP]_slave_[ac]_drive(_[0-9]+)?", line.split()[0]):
         return None
-    line = re.sub(r"\b(master|slave)_([ac])_pull_up\b", "VDD", line)
-    return re.sub(r"\b(master|slave)_([ac])_pull_down\b", r"\1_\2_reset", line)
+    return re.sub(r"\bslave_([ac])_drive\b", r"master_\1", line)
+
+
+def one_master_pass_pmos_finger(line):
+    """Each master gate with one pmos finger instead of two"""
+    if line.startswith(("MP_master_a_pass_2 ", "MP_master_c_pass_2 ")):
+        return None
+    return line
 
 
 def ungated_data(line):
@@ -102,13 +108,61 @@ def test_reset_at_both_clock_levels(corner):
     assert code == bench.PASS, output
 
 
-def test_latches_without_hold_devices_lose_a_polarity(tmp_path):
-    netlist = write_variant(tmp_path / "no_hold.cdl", without_hold_devices)
-    assert "_hold" not in netlist.read_text()
-    code, output = run_bench("function", "--netlist", str(netlist), "--name", "test_function_no_hold")
+def failed_checks(name):
+    return [check["name"] for check in results(name)["checks"] if not check["passed"]]
+
+
+def test_slave_without_drive_inverters_loses_a_polarity(tmp_path):
+    # The small master DICE devices cannot overpower the slave's feedback through the slave gates
+    netlist = write_variant(tmp_path / "no_drive.cdl", slave_from_master_nodes)
+    assert "_drive" not in netlist.read_text()
+    code, output = run_bench("function", "--netlist", str(netlist), "--name", "test_function_no_drive")
     assert code == bench.CHECK_FAILED, output
-    failed = [check["name"] for check in results("test_function_no_hold")["checks"] if not check["passed"]]
-    assert any("master written 1" in name or "master written 0" in name for name in failed)
+    failed = failed_checks("test_function_no_drive")
+    assert any(name.startswith(("slave written 1", "slave written 0")) for name in failed)
+
+
+def test_master_gate_with_one_pmos_finger_loses_a_polarity_at_ss(tmp_path):
+    netlist = write_variant(tmp_path / "one_finger.cdl", one_master_pass_pmos_finger)
+    assert "MP_master_a_pass_2" not in netlist.read_text()
+    code, output = run_bench("function", "--corner", "ss", "--netlist", str(netlist),
+                             "--name", "test_function_one_finger")
+    assert code == bench.CHECK_FAILED, output
+    assert any(name.startswith("master written 0") for name in failed_checks("test_function_one_finger"))
+
+
+# Wiring load on the written nodes
+
+WRITTEN_NODES = ("master_a", "master_c", "slave_a", "slave_c")
+
+
+def load_arguments(femtofarads):
+    return [argument for node in WRITTEN_NODES for argument in ("--load", f"{node}={femtofarads}")]
+
+
+def test_writes_at_ss_with_wiring_load():
+    code, output = run_bench("function", "--corner", "ss", *load_arguments(3), "--name", "test_function_load_ss")
+    assert code == bench.PASS, output
+    assert results("test_function_load_ss")["loads"] == {node: pytest.approx(3e-15) for node in WRITTEN_NODES}
+
+
+def test_heavy_load_breaks_the_ss_write():
+    code, output = run_bench("function", "--corner", "ss", *load_arguments(12), "--name", "test_function_heavy_load")
+    assert code == bench.CHECK_FAILED, output
+
+
+def test_load_values_just_past_zero_and_garbled_fail():
+    assert bench.parse_loads(["slave_a=0.001", "Q=2"]) == {"slave_a": pytest.approx(1e-18), "Q": pytest.approx(2e-15)}
+    for texts in (["slave_a=0"], ["slave_a=-0.001"], ["slave_a=nan"], ["slave_a=3x"], ["slave_a"], ["=3"],
+                  ["slave a=3"], ["slave_a=1", "slave_a=2"]):
+        with pytest.raises(bench.BenchError):
+            bench.parse_loads(texts)
+
+
+def test_load_on_an_unknown_net_fails():
+    assert bench.load_lines({"slave_a": 3e-15}, {"slave_a"}) == ["CLOAD_slave_a slave_a VSS 3f"]
+    with pytest.raises(bench.BenchError, match="not a net"):
+        bench.load_lines({"slave_e": 3e-15}, {"slave_a"})
 
 
 # Case 1, strike on the local clock buffer
@@ -188,6 +242,39 @@ def rows_with_total(fall, rise):
         count = len(estimate.STAGES[edge])
         rows[edge] = [{"estimate": total / count} for _ in range(count)]
     return rows
+
+
+def device(name, drain="a", gate="g", source="b", w="0.50u"):
+    return {"name": name, "drain": drain, "gate": gate, "source": source, "bulk": "VSS", "model": "sg13_lv_nmos",
+            "params": {"w": w, "l": "0.13u"}}
+
+
+def test_fingers_merge_to_one_device_of_summed_width():
+    merged = estimate.merge_fingers([device("MN_x_1"), device("MN_x_2", w="0.40u"), device("MN_x_3", w="0.30u"),
+                                     device("MN_y")])
+    assert [(item["name"], item["params"]["w"]) for item in merged] == [("MN_x", "1.20u"), ("MN_y", "0.50u")]
+
+
+@pytest.mark.parametrize("devices", [
+    [device("MN_x_1"), device("MN_x_2", source="c")],
+    [device("MN_x_1"), device("MN_x_3")],
+    [device("MN_x_1")],
+    [device("MN_x"), device("MN_x_1"), device("MN_x_2")],
+    [device("MN_x_1", w="0.5"), device("MN_x_2")],
+    [device("MN_x_1", w="abcu"), device("MN_x_2")],
+])
+def test_mismatched_or_garbled_fingers_fail(devices):
+    # The estimate imports the bench as its own module
+    with pytest.raises(estimate.bench.BenchError):
+        estimate.merge_fingers(devices)
+
+
+def test_drive_models_and_an_unknown_one():
+    currents = {"i_mn_x_on": 100e-6, "i_mn_x_high": 80e-6, "i_mn_x_low": 4e-6}
+    assert estimate.effective_current(currents, ("MN_x",)) == pytest.approx(42e-6)
+    assert estimate.effective_current(currents, ("MN_x",), "switch") == pytest.approx(90e-6)
+    with pytest.raises(estimate.bench.BenchError):
+        estimate.effective_current(currents, ("MN_x",), "garbled")
 
 
 def test_clk_to_q_ratio_just_past_each_limit():

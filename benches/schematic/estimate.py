@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,28 +32,36 @@ class Stage:
     node: str
     direction: str
     drivers: tuple
-    opposer: str = ""
+    opposers: tuple = ()
     opposer_gate: str = "full"
+    drive: str = "ramp"
 
 
-# Each driver is a tuple of device names in series; parallel drivers add
+# Each driver or opposer is a tuple of device names in series; parallel ones add.
+# Fingers count as one device of their summed width, under the name without the suffix.
+# A slave gate's clock has switched by the time its output moves, so its stage drives as a switch.
 STAGES = {
     "fall": [
         Stage("clock buffer A, first inverter", "clock_a_n", "fall", (("MN_clock_a_n",),)),
-        Stage("slave transmission gate A, pmos", "slave_a", "rise", (("MP_slave_a_pass",),)),
-        Stage("C-element Q against the keeper", "Q", "fall", (("MN_q_slave_a", "MN_q_slave_c"),), "MP_q_keep"),
+        Stage("drive and gate pmos against node a", "slave_a", "rise",
+              (("MP_slave_a_pass", "MP_slave_a_drive"),), (("MN_slave_a", "MN_slave_a_reset"),), drive="switch"),
+        Stage("C-element Q against the keeper", "Q", "fall", (("MN_q_slave_a", "MN_q_slave_c"),), (("MP_q_keep",),)),
     ],
     "rise": [
         Stage("clock buffer A, first inverter", "clock_a_n", "fall", (("MN_clock_a_n",),)),
         Stage("clock buffer A, second inverter", "clock_a_p", "rise", (("MP_clock_a_p",),)),
-        Stage("slave transmission gate A, nmos", "slave_a", "fall", (("MN_slave_a_pass",),)),
+        Stage("drive and gate nmos against node a", "slave_a", "fall",
+              (("MN_slave_a_pass", "MN_slave_a_drive"),), (("MP_slave_a",),), drive="switch"),
         Stage("slave DICE node b", "slave_b", "rise", (("MP_slave_b",),)),
         Stage("C-element Q_N against the keeper", "Q_N", "fall", (("MN_q_n_slave_b", "MN_q_n_slave_d"),),
-              "MP_q_n_keep"),
+              (("MP_q_n_keep",),)),
         Stage("keeper and C-element Q", "Q", "rise", (("MP_q_keep",), ("MP_q_slave_a", "MP_q_slave_c")),
-              "MN_q_keep", "half"),
+              (("MN_q_keep",),), "half"),
     ],
 }
+
+# The drive inverters' inputs stay still while CLK opens the slave gates
+STATIC_GATES = {"MP_slave_a_drive", "MN_slave_a_drive"}
 
 # CLK rising edges of the delay scenario where Q falls and rises
 EDGES = {"fall": 2.5 * bench.PERIOD, "rise": 3.5 * bench.PERIOD}
@@ -68,7 +77,54 @@ def width(device):
     text = device["params"]["w"]
     if not text.endswith("u"):
         raise bench.BenchError(f"{device['name']}: width {text} not in um")
-    return float(text[:-1]) * 1e-6
+    try:
+        return float(text[:-1]) * 1e-6
+    except ValueError:
+        raise bench.BenchError(f"{device['name']}: unparsed width {text}") from None
+
+
+# Fingers
+
+FINGER = re.compile(r"^(.+)_([1-9][0-9]*)$")
+
+
+def merge_fingers(devices):
+    """Parallel fingers (name_1, name_2, ...) as one device of their summed width"""
+    # Group the fingers by base name
+    groups, order = {}, []
+    for device in devices:
+        match = FINGER.match(device["name"])
+        base, number = (match.group(1), int(match.group(2))) if match else (device["name"], 0)
+        if base not in groups:
+            groups[base] = {}
+            order.append(base)
+        if number in groups[base]:
+            raise bench.BenchError(f"device {device['name']} appears twice")
+        groups[base][number] = device
+
+    # Check and merge each group
+    merged = []
+    for base in order:
+        group = groups[base]
+        if 0 in group:
+            if len(group) > 1:
+                raise bench.BenchError(f"{base} is both a device and a finger name")
+            merged.append(group[0])
+            continue
+        if sorted(group) != list(range(1, len(group) + 1)) or len(group) < 2:
+            raise bench.BenchError(f"fingers of {base} are not numbered 1 to n with n of 2 or more: "
+                                   f"{sorted(group)}")
+        first = group[1]
+        for device in group.values():
+            same = all(device[key] == first[key] for key in ("drain", "gate", "source", "bulk", "model"))
+            others = {key: value for key, value in device["params"].items() if key != "w"}
+            if not same or others != {key: value for key, value in first["params"].items() if key != "w"}:
+                raise bench.BenchError(f"finger {device['name']} differs from {first['name']} "
+                                       "in terminals, model or parameters")
+        total = sum(width(device) for device in group.values())
+        params = dict(first["params"], w=f"{total * 1e6:.2f}u")
+        merged.append(dict(first, name=base, params=params))
+    return merged
 
 
 def diffusion_capacitance(device):
@@ -96,7 +152,10 @@ def chain_key(chain):
 
 
 def current_scenario(devices, chains):
-    """Single devices and series chains at Vgs = Vds = VDD (on), Vds = VDD/2 (high) and Vgs = VDD/2 (low)"""
+    """Single devices and series chains at Vgs = Vds = VDD (on), Vds = VDD/2 (high) and Vgs = VDD/2 (low)
+
+    A device in STATIC_GATES keeps Vgs = VDD in the low bias too.
+    """
     supply = CORNER.supply
     by_name = {device["name"]: device for device in devices}
     circuit = [f"VHALF HALF 0 {supply / 2:.4f}"]
@@ -106,12 +165,10 @@ def current_scenario(devices, chains):
             key = f"i_{chain_key(chain)}_{bias}"
             kind = device_kind(by_name[chain[0]])
             if kind == "n":
-                gate = "VDD" if gate_level == 1 else "HALF"
-                rail, bulk, drain_volts = "0", "0", drain_level * supply
+                on, rail, bulk, drain_volts = "VDD", "0", "0", drain_level * supply
                 printed[key] = f"-i(V{key})"
             else:
-                gate = "0" if gate_level == 1 else "HALF"
-                rail, bulk, drain_volts = "VDD", "VDD", (1 - drain_level) * supply
+                on, rail, bulk, drain_volts = "0", "VDD", "VDD", (1 - drain_level) * supply
                 printed[key] = f"i(V{key})"
             circuit.append(f"V{key} D{key} 0 {drain_volts:.4f}")
             nodes = [f"D{key}"] + [f"M{key}_{index}" for index in range(len(chain) - 1)] + [rail]
@@ -119,20 +176,25 @@ def current_scenario(devices, chains):
                 device = by_name[name]
                 if device_kind(device) != kind:
                     raise bench.BenchError(f"chain {chain} mixes nmos and pmos")
+                gate = on if gate_level == 1 or name in STATIC_GATES else "HALF"
                 circuit.append(f"X{key}_{index} {nodes[index]} {gate} {nodes[index + 1]} {bulk} {device['model']} "
                                f"w={device['params']['w']} l={device['params']['l']}")
     return bench.Scenario("device currents", circuit, "op", {}, lambda values: [], printed=printed)
 
 
-def effective_current(currents, chain):
-    """Effective drive of a switching gate, (I at Vds = VDD/2 + I at Vgs = VDD/2) / 2"""
+def effective_current(currents, chain, drive="ramp"):
+    """Effective drive, (I high + I low) / 2 for a ramped gate and (I on + I high) / 2 for a switch"""
     key = chain_key(chain)
-    return (currents[f"i_{key}_high"] + currents[f"i_{key}_low"]) / 2
+    if drive == "ramp":
+        return (currents[f"i_{key}_high"] + currents[f"i_{key}_low"]) / 2
+    if drive == "switch":
+        return (currents[f"i_{key}_on"] + currents[f"i_{key}_high"]) / 2
+    raise bench.BenchError(f"unknown drive model {drive}")
 
 
-def opposing_current(currents, name, gate):
-    """A keeper device's current grows from zero over the first half swing, so half its end value counts"""
-    key = chain_key((name,))
+def opposing_current(currents, chain, gate):
+    """An opposing device's current grows from zero over the first half swing, so half its end value counts"""
+    key = chain_key(chain)
     return currents[f"i_{key}_high" if gate == "full" else f"i_{key}_low"] / 2
 
 
@@ -145,8 +207,8 @@ def estimate(devices, currents):
         rows[edge] = []
         for stage in stages:
             capacitance = node_capacitance(devices, stage.node)
-            drive = sum(effective_current(currents, chain) for chain in stage.drivers)
-            against = opposing_current(currents, stage.opposer, stage.opposer_gate) if stage.opposer else 0.0
+            drive = sum(effective_current(currents, chain, stage.drive) for chain in stage.drivers)
+            against = sum(opposing_current(currents, chain, stage.opposer_gate) for chain in stage.opposers)
             if drive <= against:
                 raise bench.BenchError(f"{stage.label}: drive {drive:.3e} A not above opposing {against:.3e} A")
             delay = capacitance * supply / 2 / (drive - against)
@@ -212,10 +274,11 @@ def main(argv=None):
     parser.add_argument("--netlist", default=str(bench.NETLIST), help="CDL of the cell")
     arguments = parser.parse_args(argv)
     try:
-        # Collect the devices of every stage
+        # Collect the devices of every stage, fingers merged
         cell, _, devices = bench.read_cdl(arguments.netlist)
-        chains = sorted({chain for stages in STAGES.values() for stage in stages for chain in stage.drivers} |
-                        {(stage.opposer,) for stages in STAGES.values() for stage in stages if stage.opposer})
+        devices = merge_fingers(devices)
+        chains = sorted({chain for stages in STAGES.values() for stage in stages
+                         for chain in stage.drivers + stage.opposers})
         known = {device["name"] for device in devices}
         for chain in chains:
             for name in chain:

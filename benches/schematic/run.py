@@ -73,6 +73,7 @@ class Scenario:
     judge: object
     extra_cell_lines: list = field(default_factory=list)
     printed: dict = field(default_factory=dict)
+    loads: dict = field(default_factory=dict)
 
 
 # Kit
@@ -143,6 +144,39 @@ def parse_device(words, where):
             raise BenchError(f"{where}: no {key}")
     device["params"] = params
     return device
+
+
+def netlist_nets(ports, devices):
+    return set(ports) | {device[key] for device in devices for key in ("drain", "gate", "source", "bulk")}
+
+
+def parse_loads(texts):
+    """Extra capacitances to VSS from NODE=FF texts, as {node: farads}"""
+    loads = {}
+    for text in texts:
+        node, equals, value = text.partition("=")
+        if not equals or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", node) or not value:
+            raise BenchError(f"load {text!r} is not NODE=FF")
+        if node in loads:
+            raise BenchError(f"load on {node} given twice")
+        try:
+            farads = float(value) * 1e-15
+        except ValueError:
+            raise BenchError(f"load {text!r}: unparsed value") from None
+        if not math.isfinite(farads) or farads <= 0:
+            raise BenchError(f"load {text!r}: value must be a positive number of fF")
+        loads[node] = farads
+    return loads
+
+
+def load_lines(loads, nets):
+    """Capacitor lines of the extra loads, each on a net of the netlist"""
+    lines = []
+    for node, farads in loads.items():
+        if node not in nets:
+            raise BenchError(f"load on {node}, which is not a net of the netlist")
+        lines.append(f"CLOAD_{node} {node} VSS {farads * 1e15:.6g}f")
+    return lines
 
 
 def spice_subckt(name, ports, devices, extra_lines=()):
@@ -529,18 +563,21 @@ def run_scenario(scenario, corner, netlist, run_name, template=TEMPLATE):
     cell, ports, devices = read_cdl(netlist)
     folder = prepare_folder(run_name)
     netlist_file = folder / f"{cell}.spice"
-    netlist_file.write_text(spice_subckt(cell, ports, devices, scenario.extra_cell_lines))
+    loads = load_lines(scenario.loads, netlist_nets(ports, devices))
+    netlist_file.write_text(spice_subckt(cell, ports, devices, scenario.extra_cell_lines + loads))
 
     # Run the deck
     deck = render_deck(template, scenario, corner, netlist_file.name)
-    print(f"[{run_name}] ngspice {scenario.title} at {corner.name} ({len(devices)} devices, {netlist})", flush=True)
+    extra = "".join(f", {node} +{farads * 1e15:g} fF" for node, farads in scenario.loads.items())
+    print(f"[{run_name}] ngspice {scenario.title} at {corner.name} ({len(devices)} devices{extra}, {netlist})",
+          flush=True)
     output = run_ngspice(folder, deck)
 
     # Judge the measures
     names = [key.lower() for key in list(scenario.measures) + list(scenario.printed)]
     values = parse_measures(output, names)
     checks = scenario.judge(values)
-    results = {"scenario": scenario.title, "corner": corner.name, "netlist": str(netlist),
+    results = {"scenario": scenario.title, "corner": corner.name, "netlist": str(netlist), "loads": scenario.loads,
                "values": values, "checks": [vars(check) for check in checks]}
     (folder / "results.json").write_text(json.dumps(results, indent=2) + "\n")
     return values, checks
@@ -587,11 +624,14 @@ def main(argv=None):
     parser.add_argument("--value", type=int, choices=[0, 1], default=1, help="value held during the strike")
     parser.add_argument("--clock", choices=["high", "low"], default="high", help="CLK level during the strike")
     parser.add_argument("--factor", type=float, default=10.0, help="reset current limit over leakage")
+    parser.add_argument("--load", action="append", default=[], metavar="NODE=FF",
+                        help="extra capacitance from a net of the cell to VSS, in fF (repeatable)")
     arguments = parser.parse_args(argv)
     run_name = arguments.name or f"{arguments.scenario}_{arguments.corner}"
     try:
         cell = read_cdl(arguments.netlist)[0]
         scenario = build_scenario(arguments, cell)
+        scenario.loads = parse_loads(arguments.load)
         values, checks = run_scenario(scenario, CORNERS[arguments.corner], Path(arguments.netlist),
                                       run_name, arguments.template)
     except BenchError as error:

@@ -16,52 +16,64 @@ MN_clock_c_p clock_c_p clock_c_n VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MP_clock_c_p clock_c_p clock_c_n VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 
 * input gate
-MN_data_d data_n D data_stack VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN_data_reset data_stack RESET_B VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MP_data_d data_n D VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MN_data_d_1 data_n D data_stack VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_data_d_2 data_n D data_stack VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_data_d_3 data_n D data_stack VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_data_reset_1 data_stack RESET_B VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_data_reset_2 data_stack RESET_B VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_data_reset_3 data_stack RESET_B VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP_data_d_1 data_n D VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_data_d_2 data_n D VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_data_d_3 data_n D VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MP_data_reset data_n RESET_B VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 
 * master transmission gates
 MN_master_a_pass data_n clock_a_n master_a VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MP_master_a_pass data_n clock_a_p master_a VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_master_a_pass_1 data_n clock_a_p master_a VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_master_a_pass_2 data_n clock_a_p master_a VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MN_master_c_pass data_n clock_c_n master_c VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MP_master_c_pass data_n clock_c_p master_c VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_master_c_pass_1 data_n clock_c_p master_c VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_master_c_pass_2 data_n clock_c_p master_c VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 
 * master DICE node a
-MP_master_a master_a master_d master_a_pull_up VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MP_master_a_hold master_a_pull_up clock_a_n VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MN_master_a master_a master_b master_a_pull_down VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN_master_a_hold master_a_pull_down clock_a_p master_a_reset VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP_master_a master_a master_d VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MN_master_a master_a master_b master_a_reset VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MP_master_a_reset master_a RESET_B VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MN_master_a_reset master_a_reset RESET_B VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 
 * master DICE node b
 MP_master_b master_b master_a VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MN_master_b master_b master_c VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_master_b master_b master_c VSS VSS sg13_lv_nmos m=1 w=0.40u l=0.13u ng=1
 
 * master DICE node c
-MP_master_c master_c master_b master_c_pull_up VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MP_master_c_hold master_c_pull_up clock_c_n VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MN_master_c master_c master_d master_c_pull_down VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN_master_c_hold master_c_pull_down clock_c_p master_c_reset VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP_master_c master_c master_b VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MN_master_c master_c master_d master_c_reset VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MP_master_c_reset master_c RESET_B VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MN_master_c_reset master_c_reset RESET_B VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 
 * master DICE node d
 MP_master_d master_d master_c VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MN_master_d master_d master_a VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_master_d master_d master_a VSS VSS sg13_lv_nmos m=1 w=0.40u l=0.13u ng=1
+
+* slave drive inverters
+MN_slave_a_drive slave_a_drive master_b VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP_slave_a_drive_1 slave_a_drive master_b VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_slave_a_drive_2 slave_a_drive master_b VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_slave_a_drive_3 slave_a_drive master_b VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MN_slave_c_drive slave_c_drive master_d VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP_slave_c_drive_1 slave_c_drive master_d VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_slave_c_drive_2 slave_c_drive master_d VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_slave_c_drive_3 slave_c_drive master_d VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 
 * slave transmission gates
-MN_slave_a_pass master_a clock_a_p slave_a VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MP_slave_a_pass master_a clock_a_n slave_a VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MN_slave_c_pass master_c clock_c_p slave_c VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MP_slave_c_pass master_c clock_c_n slave_c VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MN_slave_a_pass slave_a_drive clock_a_p slave_a VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP_slave_a_pass slave_a_drive clock_a_n slave_a VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MN_slave_c_pass slave_c_drive clock_c_p slave_c VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP_slave_c_pass slave_c_drive clock_c_n slave_c VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 
 * slave DICE node a
-MP_slave_a slave_a slave_d slave_a_pull_up VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MP_slave_a_hold slave_a_pull_up clock_a_p VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MN_slave_a slave_a slave_b slave_a_pull_down VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN_slave_a_hold slave_a_pull_down clock_a_n slave_a_reset VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP_slave_a slave_a slave_d VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MN_slave_a slave_a slave_b slave_a_reset VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MP_slave_a_reset slave_a RESET_B VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MN_slave_a_reset slave_a_reset RESET_B VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 
@@ -70,10 +82,8 @@ MP_slave_b slave_b slave_a VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MN_slave_b slave_b slave_c VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 
 * slave DICE node c
-MP_slave_c slave_c slave_b slave_c_pull_up VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MP_slave_c_hold slave_c_pull_up clock_c_p VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MN_slave_c slave_c slave_d slave_c_pull_down VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN_slave_c_hold slave_c_pull_down clock_c_n slave_c_reset VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP_slave_c slave_c slave_b VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MN_slave_c slave_c slave_d slave_c_reset VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MP_slave_c_reset slave_c RESET_B VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MN_slave_c_reset slave_c_reset RESET_B VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 
