@@ -89,6 +89,7 @@ views: $(LEF)
 test: all
 	$(TIMED) ctest ctest --test-dir build/cmake --output-on-failure
 	$(TIMED) pytest $(PYTHON) -m pytest tests/
+	$(TIMED) area $(PYTHON) scripts/cell_area.py signoff/knitflop.limits.toml $(LEF)
 	$(TIMED) signoff $(SIGNOFF) run $(CONFIG)
 
 clean:

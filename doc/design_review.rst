@@ -27,8 +27,8 @@ Design review of the knitflop plan
        Reset forces a and c.
      - ``tests/test_schematic.py``, an ngspice bench on the CDL schematic at tt and ss.
        It stores both polarities in master and slave and holds them across a cycle
-       with D opposite. Signoff logic on the drawn cell is pending as
-       ``knitflop:logic`` until Liberty exists. The seu_single bench is not built yet
+       with D opposite. Signoff's logic check simulates the extracted cell against its
+       Verilog model at tt and ss. The seu_single bench is not built yet
        (``plan:study:strike_benches``).
    * - 2
      - The engine cache is keyed without the engine, so a planted engine fault
@@ -130,7 +130,9 @@ The second review of the plan
        primitive.
      - Each core is split into two primitives, one for nodes a and b and one for
        nodes c and d. The recipe's keep-apart pairs apply at both levels.
-     - No test is named for this fix yet.
+     - ``tests/test_pcells.py`` (``test_sensitive_pairs_stand_in_different_primitives``)
+       checks the split and the pairs in the recipe. The drawn distances are not
+       measured until the spacing bench exists (``plan:study:spacing``).
    * - 3
      - Sensitive node pairs across master and slave can be upset by one strike.
      - Keep-apart pairs in the layout (``master_a``, ``slave_c``), (``master_c``,

@@ -100,8 +100,8 @@ def test_series_nets_are_not_ports():
     assert document["ports"] == ["A", "EN", "EN_N", "Z", "VDD", "VSS"]
     assert document["nets"] == []
 
-    core = primitives.dice_core("latch", "ab", {"a": ("p", "n"), "c": ("q", "m")}, "R")
-    assert library.series_nets(core) == {"latch_a_pull_up", "latch_a_pull_down", "latch_a_reset"}
+    core = primitives.dice_core("latch", "ab", "R")
+    assert library.series_nets(core) == {"latch_a_reset"}
 
 
 def write_recipe(tmp_path, name, text):
@@ -137,6 +137,26 @@ def test_recipe_of_the_first_cell_loads():
     print("knitflop_dfrbp_1: %d primitives, %d keep-apart pairs"
           % (len(document["primitives"]), len(document["keep_apart"])))
     assert document["cell"] == "knitflop_dfrbp_1"
+
+
+def test_sensitive_pairs_stand_in_different_primitives():
+    # Second review of the plan, case 2: the cell level can keep a pair apart only when its nodes'
+    # drains lie in different primitives
+    loaded = recipe.load("cells/knitflop_dfrbp_1/knitflop_dfrbp_1.py")
+    document = recipe.problem(loaded)
+    drains = {}
+    for primitive in document["primitives"]:
+        for device in primitive["devices"]:
+            for net in (device["d"], device["s"]):
+                drains.setdefault(net, set()).add(primitive["name"])
+    kept = {tuple(sorted(pair["nets"])) for pair in document["keep_apart"]}
+    for latch in ("master", "slave"):
+        for first, second in (("a", "c"), ("b", "d")):
+            pair = ("%s_%s" % (latch, first), "%s_%s" % (latch, second))
+            print("%s and %s: primitives %s and %s" % (pair + (sorted(drains[pair[0]]), sorted(drains[pair[1]]))))
+            assert tuple(sorted(pair)) in kept
+            assert not ({name for name in drains[pair[0]] if "core" in name}
+                        & {name for name in drains[pair[1]] if "core" in name})
 
 
 def test_recipe_lacking_a_constant_fails(tmp_path):

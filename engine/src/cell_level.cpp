@@ -1,5 +1,6 @@
 // Cell level: primitive order and flip, sharing across edges, routing and keep-apart
 
+#include <set>
 #include <algorithm>
 #include <chrono>
 #include <cstdlib>
@@ -290,36 +291,117 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
     solution.stats["most_crossing_nets"] = table[best].crowd;
     solution.stats["placement_width_proved"] = true;
 
-    // Route; where the grid is full, open every break by one more site and try again
-    int attempts = 8;
-    for (int spread = 0; spread < attempts; ++spread) {
+    // Place the primitives with the sites opened before each, and route
+    std::vector<int> opened(size, 0);  // sites added before each primitive
+    auto attempt = [&](const std::string& label, std::vector<Length>& crowded) {
         Length extra = 0;
         std::vector<Length> moved(size);
         for (std::size_t k = 0; k < size; ++k) {
             std::size_t i = sequence[k];
-            if (k > 0 && !joined[i]) extra += spread * row_template.site_width;
+            extra += opened[i] * row_template.site_width;
             moved[i] = base_origin[i] + extra;
         }
-        solution.origin = moved;
-        solution.width = (high * row_template.site_width) + extra;
-        solution.pins.clear();
+        CellSolution trial = solution;
+        trial.origin = moved;
+        trial.width = high * row_template.site_width + extra;
+        std::vector<Box> diffusion;
+        for (std::size_t i = 0; i < size; ++i)
+            for (const PlacedDevice& placed : primitives[i].placed) {
+                const Device& device = problem.devices[placed.device];
+                Length x = trial.flipped[i] ? moved[i] + primitives[i].width - placed.x : moved[i] + placed.x;
+                Length y0 = device.pmos ? row.pmos_top - device.width : row.nmos_bottom;
+                diffusion.push_back({x - row.activ_end, y0, x + row.activ_end, y0 + device.width});
+            }
+        trial.pins.clear();
         for (std::size_t pin = 0; pin < local_pins.size(); ++pin) {
             Pin placed = local_pins[pin];
             int i = owner[pin];
-            placed.x = solution.flipped[i] ? moved[i] + primitives[i].width - placed.x : moved[i] + placed.x;
-            solution.pins.push_back(placed);
+            placed.x = trial.flipped[i] ? moved[i] + primitives[i].width - placed.x : moved[i] + placed.x;
+            trial.pins.push_back(placed);
         }
         try {
-            solution.route = route_grid(problem, rules, row, row_template, budget, solution.pins, solution.width,
-                                        problem.cell + " spread " + std::to_string(spread));
-            solution.stats["spread_sites"] = spread;
-            break;
+            trial.route = route_grid(problem, rules, row, row_template, budget, trial.pins, diffusion, trial.width,
+                                     problem.cell + " " + label, &crowded);
         } catch (const EngineError& error) {
-            if (error.code != unsatisfiable || spread + 1 == attempts) throw;
-            std::cout << "  routing  " << problem.cell << ": no routing with " << spread
-                      << " extra sites per break (" << error.what() << "); spreading\n";
+            if (error.code != unsatisfiable) throw;
+            std::cout << "  routing  " << problem.cell << ": " << error.what() << "\n";
+            return false;
         }
+        solution.origin = trial.origin;
+        solution.width = trial.width;
+        solution.pins = trial.pins;
+        solution.route = trial.route;
+        return true;
+    };
+    auto opened_sites = [&]() {
+        int total = 0;
+        for (int count : opened) total += count;
+        return total;
+    };
+
+    // Widen where routing fails, for a counted number of rounds. Each round opens by one site the
+    // break nearest to each shape left in conflict. When a few conflicts outlast three rounds, every
+    // break opens by one site instead, because they sit inside a primitive where no break is near.
+    const int rounds = 24;
+    const std::size_t few = 12;
+    int stuck = 0, round = 0;
+    bool routed = false;
+    for (; round < rounds && !routed; ++round) {
+        std::vector<Length> crowded;
+        routed = attempt("round " + std::to_string(round), crowded);
+        if (routed) break;
+        stuck = crowded.size() <= few ? stuck + 1 : 0;
+        std::set<std::size_t> widened;
+        if (stuck < 3) {
+            for (Length x : crowded) {
+                std::size_t nearest = size;
+                Length best = -1;
+                for (std::size_t k = 1; k < size; ++k) {
+                    std::size_t i = sequence[k];
+                    if (joined[i]) continue;
+                    Length at = base_origin[i];
+                    for (std::size_t m = 0; m <= k; ++m) at += opened[sequence[m]] * row_template.site_width;
+                    Length distance_to = std::abs(at - x);
+                    if (best < 0 || distance_to < best) { best = distance_to; nearest = i; }
+                }
+                if (nearest < size) widened.insert(nearest);
+            }
+        }
+        if (widened.empty()) {
+            stuck = 0;
+            for (std::size_t k = 1; k < size; ++k)
+                if (!joined[sequence[k]]) widened.insert(sequence[k]);
+        }
+        for (std::size_t i : widened) ++opened[i];
     }
+    if (!routed)
+        fail(unsatisfiable, "routing " + problem.cell + ": no routing after " + std::to_string(rounds) + " rounds of widening");
+    solution.stats["routing_rounds"] = round + 1;
+
+    // Close opened sites again for a counted number of tries, the most opened break first; a
+    // break that cannot close is not tried again
+    const int tries = 10;
+    int closed = 0;
+    std::set<std::size_t> kept;
+    for (int number = 0; number < tries; ++number) {
+        std::size_t most = size;
+        for (std::size_t k = 1; k < size; ++k) {
+            std::size_t i = sequence[k];
+            if (opened[i] > 0 && !kept.count(i) && (most == size || opened[i] > opened[most])) most = i;
+        }
+        if (most == size) break;
+        --opened[most];
+        std::vector<Length> crowded;
+        if (attempt("closing " + std::to_string(number), crowded)) {
+            ++closed;
+            continue;
+        }
+        ++opened[most];
+        kept.insert(most);
+    }
+    solution.stats["closing_tries"] = tries;
+    solution.stats["sites_closed"] = closed;
+    solution.stats["spread_sites"] = opened_sites();
     int inner = 0;
     for (const PrimitiveSolution& primitive : primitives) inner += primitive.breaks;
     solution.breaks = inner + static_cast<int>(size) - 1 - static_cast<int>(least);

@@ -101,10 +101,11 @@ void Channel::build(const std::vector<ChannelPin>& pins, const std::vector<Chann
             // A split net may attach any pin to either trunk: its n side to one track and its p side
             // to another, which leaves the tracks between free for other nets to cross
             if (net.net.may_split) model_.add(z3::implies(!net.split, attach), "routing: pins");
-            if (found.kind == PinKind::gate)
-                model_.add(z3::implies(active, pin_track(pin) >= row_.gate_track_low &&
-                                                   pin_track(pin) <= row_.gate_track_high),
-                           "routing: gate contacts");
+            if (found.kind == PinKind::gate) {
+                int lowest = found.lowest >= 0 ? found.lowest : row_.gate_track_low;
+                int highest = found.highest >= 0 ? found.highest : row_.gate_track_high;
+                model_.add(z3::implies(active, pin_track(pin) >= lowest && pin_track(pin) <= highest), "contacts");
+            }
         }
 
         // Keep trunks long enough, inside the cell, and pins reachable
@@ -181,7 +182,7 @@ void Channel::gate_rules(const std::vector<GateItem>& gates) {
     };
 
     for (const GateItem& gate : gates)
-        model_.add(gate.shift >= -1 && gate.shift <= 1, "routing: gate contacts");
+        model_.add(gate.shift >= -1 && gate.shift <= 1, "contacts");
     for (std::size_t a = 0; a < gates.size(); ++a) {
         for (std::size_t b = 0; b < gates.size(); ++b) {
             if (a == b || gates[a].group != gates[b].group) continue;
@@ -192,11 +193,11 @@ void Channel::gate_rules(const std::vector<GateItem>& gates) {
             // One poly where both rows' gates share a slot and a net
             z3::expr straight = context.bool_val(pad.net == line.net && pad.pmos != line.pmos) && pad.x == line.x;
             if (a < b && pad.net == line.net && pad.pmos != line.pmos)
-                model_.add(z3::implies(straight, pad.shift == line.shift), "routing: gate contacts");
+                model_.add(z3::implies(straight, pad.shift == line.shift), "contacts");
 
             // A pad beside another gate's poly needs that poly to stop short of it
             z3::expr clear = line.pmos ? line_track - pad_track >= gap : pad_track - line_track >= gap;
-            std::string group = "routing: gate contacts";
+            std::string group = "contacts";
             model_.add(z3::implies(!straight && !apart(pad.pad_x, line.x, line_reach), clear), group);
 
             // Two pads side by side need tracks apart

@@ -13,6 +13,7 @@ struct ChannelPin {
     z3::expr pad_x;   // where the trunk must reach: the gate contact, shifted off the gate
     std::set<int> blocked;
     z3::expr active;
+    int lowest = -1, highest = -1;  // gate pins: the tracks their contact may take
 };
 
 struct ChannelNet {

@@ -40,7 +40,9 @@ bool overlaps_x(const Box& box, Length low, Length high) { return box[2] >= low 
 }  // namespace
 
 GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row, const Template& row_template,
-                     Budget& budget, const std::vector<Pin>& pins, Length width, const std::string& name) {
+                     Budget& budget, const std::vector<Pin>& pins, const std::vector<Box>& diffusion, Length width,
+                     const std::string& name, std::vector<Length>* crowded, const std::vector<std::string>& first,
+                     std::set<std::string>* troubled) {
     (void)budget;
     auto start_time = std::chrono::steady_clock::now();
     const Length half = row.trunk_width / 2;
@@ -110,7 +112,8 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
     std::vector<std::vector<int>> node(column_count, std::vector<int>(track_count, -1));
     std::vector<std::vector<int>> caps = node, pad_caps = node, horizontal = node, vertical = node;
 
-    // A gate contact's Metal1 alone must meet the least area, since a net may leave it by Via1
+    // A Via1 landing's Metal1 alone must meet the least area, since a net may leave a gate contact
+    // or a strap straight up through it
     Length pad_half = std::max<Length>(cap, static_cast<Length>(std::ceil(rules.metal1_area / row.trunk_width / 2.0)));
     pad_half = (pad_half + rules.grid - 1) / rules.grid * rules.grid;
     for (int c = 0; c < column_count; ++c) {
@@ -369,9 +372,20 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         if (found < 0) {
             Gate gate{{}, net_index[pins[p].net], pins[p].x, {}, {}};
             for (int step = -1; step <= 1; ++step) {
-                auto column = column_of.find(pins[p].x + step * shift);
+                Length pad_x = pins[p].x + step * shift;
+                auto column = column_of.find(pad_x);
                 if (column == column_of.end()) continue;
-                for (int t : gate_tracks) gate.choices.push_back({step, t, node[column->second][t], pad_caps[column->second][t]});
+                for (int t : gate_tracks) {
+                    // The contact and its poly keep their distance from every diffusion
+                    Length y = row.track_y(tracks_low + t);
+                    Box poly_box{pad_x - row.pad / 2, y - row.pad / 2, pad_x + row.pad / 2, y + row.pad / 2};
+                    Box contact_box{pad_x - rules.contact / 2, y - rules.contact / 2, pad_x + rules.contact / 2, y + rules.contact / 2};
+                    bool clear = true;
+                    for (const Box& activ : diffusion)
+                        clear = clear && distance(poly_box, activ) >= static_cast<double>(rules.gate_to_activ) &&
+                                distance(contact_box, activ) >= static_cast<double>(rules.contact_poly_to_activ);
+                    if (clear) gate.choices.push_back({step, t, node[column->second][t], caps[column->second][t]});
+                }
             }
             if (gate.choices.empty()) fail(unsatisfiable, "routing " + name + ": gate of " + pins[p].net + " has no contact place");
             gates.push_back(gate);
@@ -388,6 +402,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
     int gap = row.cut_track_gap;
     std::map<std::pair<int, int>, std::vector<std::pair<int, int>>> poly_clash;  // (gate, choice) -> (gate, choice)
     json contact_stats;
+    std::vector<int> preferred(gates.size(), -1);  // the contact z3 chose; the router may leave it at a price
     for (std::size_t a = 0; a < gates.size(); ++a) {
         for (std::size_t b = 0; b < gates.size(); ++b) {
             if (a == b || std::abs(gates[a].x - gates[b].x) > line_reach + 2 * shift) continue;
@@ -500,14 +515,10 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                     }
             }
         if (model.check({}, "gate contacts") != z3::sat) model.unsat("the gate contacts");
-        for (std::size_t g = 0; g < gates.size(); ++g) {
-            int index = static_cast<int>(model.value(pick[g]));
-            Choice only = gates[g].choices[index];
-            gates[g].choices = {only};
-        }
+        for (std::size_t g = 0; g < gates.size(); ++g) preferred[g] = static_cast<int>(model.value(pick[g]));
         contact_stats = model.statistics();
+        print_statistics(contact_stats);
     }
-    poly_clash.clear();
 
     // Negotiated congestion: route every net, price shared and crowded shapes up, repeat
     std::vector<std::vector<int>> users(elements.size());
@@ -515,17 +526,18 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
     std::map<std::pair<int, int>, double> choice_history;
     std::vector<int> chosen(gates.size(), -1);
     std::vector<std::vector<int>> owned(names.size());
+    std::vector<std::vector<char>> owns(names.size(), std::vector<char>(elements.size(), 0));  // marks of owned
     std::vector<int> run_of(names.size(), -1);
     double pressure = 0.5;
     const int iterations = 200;
     auto base_cost = [&](int e) -> double {
         const Element& element = elements[e];
         // Metal2 costs more than Metal1 so that it is used only where Metal1 cannot close a net
-        double layer_factor = element.layer == metal2 ? 3.0 : 1.0;
+        double layer_factor = element.layer == metal2 ? 1.5 : 1.0;
         switch (element.kind) {
             case Kind::horizontal: return layer_factor * static_cast<double>(element.box[2] - element.box[0]);
             case Kind::vertical: return layer_factor * 600.0;
-            case Kind::via: return 2500.0;
+            case Kind::via: return 900.0;
             default: return 20.0;
         }
     };
@@ -549,14 +561,21 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             for (auto [other_gate, other_choice] : found->second) clashes += chosen[other_gate] == other_choice;
         auto memory = choice_history.find({gate, index});
         double remembered = memory == choice_history.end() ? 0.0 : memory->second;
-        return cost + (400.0 + remembered) * (1.0 + pressure * clashes) - 400.0;
+        double moved = index == preferred[gate] ? 0.0 : 300.0;
+        return cost + moved + (400.0 + remembered) * (1.0 + pressure * clashes) - 400.0;
     };
     auto occupy = [&](int net, int e) {
         if (std::find(users[e].begin(), users[e].end(), net) == users[e].end()) users[e].push_back(net);
-        if (std::find(owned[net].begin(), owned[net].end(), e) == owned[net].end()) owned[net].push_back(e);
+        if (!owns[net][e]) {
+            owns[net][e] = 1;
+            owned[net].push_back(e);
+        }
     };
     auto release = [&](int net) {
-        for (int e : owned[net]) users[e].erase(std::remove(users[e].begin(), users[e].end(), net), users[e].end());
+        for (int e : owned[net]) {
+            users[e].erase(std::remove(users[e].begin(), users[e].end(), net), users[e].end());
+            owns[net][e] = 0;
+        }
         owned[net].clear();
         for (int g : plans[net].gate_list) chosen[g] = -1;
         run_of[net] = -1;
@@ -712,7 +731,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                     if (neighbour.from == neighbour.to) {
                         int between = neighbour.layer == metal1 ? node[neighbour.from][neighbour.band]
                                                                 : m2node[neighbour.from][neighbour.band];
-                        if (std::find(owned[net].begin(), owned[net].end(), between) == owned[net].end()) {
+                        if (!owns[net][between]) {
                             occupy(net, between);
                             filled = true;
                         }
@@ -722,7 +741,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                         int left_node = lower ? node[c][neighbour.band] : m2node[c][neighbour.band];
                         int right_node = lower ? node[c + 1][neighbour.band] : m2node[c + 1][neighbour.band];
                         for (int e2 : {wire_at(neighbour.layer, c, neighbour.band), left_node, right_node}) {
-                            if (std::find(owned[net].begin(), owned[net].end(), e2) == owned[net].end()) {
+                            if (!owns[net][e2]) {
                                 occupy(net, e2);
                                 filled = true;
                             }
@@ -740,6 +759,21 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
     std::sort(net_order.begin(), net_order.end(), [&](int a, int b) {
         Length span_a = reach[a].second - reach[a].first, span_b = reach[b].second - reach[b].first;
         return span_a != span_b ? span_a > span_b : a < b;
+    });
+
+    // Bring the nets the caller names to the front, in its order
+    std::vector<int> leading;
+    for (const std::string& net_name : first) {
+        auto found = net_index.find(net_name);
+        if (found != net_index.end() && found->second <= signals &&
+            std::find(leading.begin(), leading.end(), found->second) == leading.end())
+            leading.push_back(found->second);
+    }
+    std::stable_partition(net_order.begin(), net_order.end(), [&](int net) {
+        return std::find(leading.begin(), leading.end(), net) != leading.end();
+    });
+    std::stable_sort(net_order.begin(), net_order.begin() + static_cast<long>(leading.size()), [&](int a, int b) {
+        return std::find(leading.begin(), leading.end(), a) < std::find(leading.begin(), leading.end(), b);
     });
     int iteration = 0, overused = -1;
     for (iteration = 1; iteration <= iterations; ++iteration) {
@@ -832,6 +866,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         return true;
     };
     int grown = 0;
+    std::vector<Length> small_places;
     if (overused == 0) {
         for (int net = 1; net <= signals; ++net) {
             // Split the net's metal of each layer into touching pieces
@@ -916,11 +951,41 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                             std::cerr << "\n";
                         }
                         ++overused;
+                        small_places.push_back((elements[members.front()].box[0] + elements[members.front()].box[2]) / 2);
                         break;
                     }
                 }
             }
           }
+        }
+
+        // Join grown metal to a piece of its own net that it now nears: a gap below the space
+        // rule between two pieces of one net is a notch. The wires that close it must be free.
+        for (int net = 1; net <= signals; ++net) {
+            std::vector<int> current = owned[net];
+            for (int e : current) {
+                for (const Neighbour& neighbour : near[e]) {
+                    if (neighbour.kind != Near::bridged || neighbour.from == neighbour.to) continue;
+                    if (std::find(users[neighbour.other].begin(), users[neighbour.other].end(), net) == users[neighbour.other].end() &&
+                        fixed_net[neighbour.other] != net)
+                        continue;
+                    for (int c = neighbour.from; c < neighbour.to; ++c) {
+                        bool lower = neighbour.layer == metal1;
+                        int left_node = lower ? node[c][neighbour.band] : m2node[c][neighbour.band];
+                        int right_node = lower ? node[c + 1][neighbour.band] : m2node[c + 1][neighbour.band];
+                        for (int between : {wire_at(neighbour.layer, c, neighbour.band), left_node, right_node}) {
+                            if (owns[net][between]) continue;
+                            if (!free_for(between, net)) {
+                                ++overused;
+                                small_places.push_back((elements[between].box[0] + elements[between].box[2]) / 2);
+                                continue;
+                            }
+                            occupy(net, between);
+                            ++grown;
+                        }
+                    }
+                }
+            }
         }
     }
 
@@ -943,6 +1008,22 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                         }
         }
         for (auto& [key, number] : tally) std::cerr << "  " << key << ": " << number << "\n";
+    }
+    // Tell the caller where the conflicts stand
+    if (overused != 0 && crowded) {
+        for (std::size_t e = 0; e < elements.size(); ++e) {
+            if (users[e].empty()) continue;
+            bool bad = users[e].size() > 1;
+            for (const Neighbour& neighbour : near[e])
+                for (int user : users[neighbour.other])
+                    for (int mine : users[e])
+                        if (user != mine || neighbour.kind == Near::hard) bad = true;
+            if (!bad) continue;
+            crowded->push_back((elements[e].box[0] + elements[e].box[2]) / 2);
+            if (troubled)
+                for (int user : users[e]) troubled->insert(names[user]);
+        }
+        for (Length place : small_places) crowded->push_back(place);
     }
     if (overused != 0)
         fail(unsatisfiable, "routing " + name + ": " + std::to_string(overused) + " shapes still in conflict after " +
@@ -986,12 +1067,14 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         route.label_points[names[net]] = {(xs[first.column] + xs[last.column]) / 2 / rules.grid * rules.grid, y};
     }
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start_time).count();
-    (void)contact_stats;
+    // The routing's z3 figures are those of its gate contact solve
     route.stats = {{"level", "routing"}, {"name", name}, {"columns", column_count}, {"elements", elements.size()},
                    {"near_pairs", pairs}, {"rounds", iteration}, {"vias", route.jumpers},
                    {"metal2_shapes", route.metal2.size()},
-                   {"metal_elements", route.elements}, {"grown", grown}, {"seconds", seconds}, {"variables", 0}, {"assertions", 0},
-                   {"rlimit_used", 0}, {"checks", json::array()}};
+                   {"metal_elements", route.elements}, {"grown", grown}, {"seconds", seconds},
+                   {"variables", contact_stats.value("variables", 0)}, {"assertions", contact_stats.value("assertions", 0)},
+                   {"rlimit_used", contact_stats.value("rlimit_used", std::uint64_t{0})},
+                   {"checks", contact_stats.value("checks", json::array())}, {"contacts", contact_stats}};
     return route;
 }
 

@@ -49,15 +49,6 @@ std::string cache_key(const Problem& problem, const Rules& rules, const Template
                       row_template.text + "\nengine\n" + sha256_hex(binary));
 }
 
-void print_statistics(const json& stats) {
-    std::cout << "  " << std::left << std::setw(9) << stats["level"].get<std::string>() << " "
-              << std::setw(22) << stats["name"].get<std::string>() << " rlimit " << std::setw(10)
-              << stats["rlimit_used"].get<std::uint64_t>() << " variables " << std::setw(5)
-              << stats["variables"].get<int>() << " assertions " << std::setw(6) << stats["assertions"].get<int>()
-              << " checks " << std::setw(3) << stats["checks"].size() << " seconds " << std::fixed
-              << std::setprecision(2) << stats["seconds"].get<double>() << "\n";
-}
-
 int run(int argc, char** argv) {
     if (argc < 3) fail(bad_input, std::string("missing arguments\n") + usage);
     std::string command = argv[1], problem_path = argv[2], template_path, out_path;

@@ -201,11 +201,12 @@ Row derive_row(const Rules& rules, const Template& t, const Problem& problem) {
     }
     if (row.track_high < row.track_low) fail(bad_input, "template: no Metal1 track clears the rails");
 
-    // Gate contacts clear the widest devices of the cell
-    Length nmos_top = row.nmos_bottom, pmos_bottom = row.pmos_top;
+    // Gate contacts clear the narrowest devices of the cell; the router checks each contact
+    // against the diffusion around it
+    Length nmos_top = row.nmos_top_limit, pmos_bottom = row.pmos_bottom_limit;
     for (const Device& device : problem.devices) {
-        if (device.pmos) pmos_bottom = std::min(pmos_bottom, row.pmos_top - device.width);
-        else nmos_top = std::max(nmos_top, row.nmos_bottom + device.width);
+        if (device.pmos) pmos_bottom = std::max(pmos_bottom, row.pmos_top - device.width);
+        else nmos_top = std::min(nmos_top, row.nmos_bottom + device.width);
         Length limit = device.pmos ? row.pmos_top - row.pmos_bottom_limit : row.nmos_top_limit - row.nmos_bottom;
         if (device.width > limit)
             fail(bad_input, "device " + device.name + ": w of " + std::to_string(device.width) +

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cstdlib>
+#include <iomanip>
 #include <iostream>
 
 #include "solver.hpp"
@@ -149,6 +150,15 @@ json Model::statistics() const {
     }
     stats["z3"] = own;
     return stats;
+}
+
+void print_statistics(const json& stats) {
+    std::cout << "  " << std::left << std::setw(9) << stats["level"].get<std::string>() << " "
+              << std::setw(22) << stats["name"].get<std::string>() << " rlimit " << std::setw(10)
+              << stats["rlimit_used"].get<std::uint64_t>() << " variables " << std::setw(5)
+              << stats["variables"].get<int>() << " assertions " << std::setw(6) << stats["assertions"].get<int>()
+              << " checks " << std::setw(3) << stats["checks"].size() << " seconds " << std::fixed
+              << std::setprecision(2) << stats["seconds"].get<double>() << "\n";
 }
 
 z3::expr sum_true(z3::context& context, const std::vector<z3::expr>& terms) {

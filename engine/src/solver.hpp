@@ -62,6 +62,9 @@ class Model {
 };
 
 // Sum of 0/1 terms
+// Print one line of a solve's statistics
+void print_statistics(const json& stats);
+
 z3::expr sum_true(z3::context& context, const std::vector<z3::expr>& terms);
 
 }  // namespace knitflop

@@ -112,7 +112,7 @@ class Stack(EnginePCell):
             item = primitives.buffer("buffer", self.first, self.middle, self.output, self.nmos, self.pmos, self.fingers)
         elif self.function == "nand2":
             item = primitives.nand2("nand2", self.first, self.second, self.output, self.stack, self.nmos, self.pmos,
-                                    self.fingers)
+                                    (self.fingers,) * 4)
         else:
             raise PCellError("function %s is none of inverter, buffer, nand2" % self.function)
         return standalone_problem("knitflop_" + self.function, item)
@@ -136,7 +136,8 @@ class TransmissionGate(EnginePCell):
 
     def problem(self):
         item = primitives.transmission_gate("transmission_gate", self.side, self.other,
-                                            self.nmos_gate, self.pmos_gate, self.nmos, self.pmos, self.fingers)
+                                            self.nmos_gate, self.pmos_gate, self.nmos, self.pmos,
+                                            nmos_fingers=self.fingers, pmos_fingers=self.fingers)
         return standalone_problem("knitflop_transmission_gate", item)
 
 
@@ -179,9 +180,9 @@ class DiceCore(EnginePCell):
         return "DiceCore(%s %s)" % (self.latch, self.part)
 
     def problem(self):
-        item = primitives.dice_core(self.latch, self.part, self.reset or None,
-                                    nmos=self.nmos, pmos=self.pmos,
-                                    reset_nmos=self.reset_nmos, reset_pmos=self.reset_pmos)
+        written = {"nmos": self.nmos, "pmos": self.pmos, "reset_nmos": self.reset_nmos, "reset_pmos": self.reset_pmos}
+        kept = {"nmos": self.nmos, "pmos": self.pmos}
+        item = primitives.dice_core(self.latch, self.part, self.reset or None, written=written, kept=kept)
         return standalone_problem("knitflop_dice_core_" + self.part, item)
 
 

@@ -37,23 +37,37 @@ def buffer(name, input, middle, output, nmos=0.5, pmos=0.5, fingers=1):
     return primitive(name, "stack", devices)
 
 
-def nand2(name, first, second, output, stack, nmos=0.5, pmos=0.5, fingers=1):
-    """Stack of two nmos in series and two pmos in parallel, each device in parallel fingers."""
+def nand2(name, first, second, output, stack, nmos=0.5, pmos=0.5, fingers=(1, 1, 1, 1)):
+    """Stack of two nmos in series and two pmos in parallel.
+
+    fingers gives the parallel fingers of the first nmos, the second nmos, the first pmos and the
+    second pmos.
+    """
+    first_nmos, second_nmos, first_pmos, second_pmos = fingers
     devices = []
-    for finger in fingers_of("MN_%s_%s" % (name, first), fingers):
+    for finger in fingers_of("MN_%s_%s" % (name, first), first_nmos):
         devices.append(device(finger, NMOS, nmos, output, first, stack))
-    for finger in fingers_of("MN_%s_%s" % (name, second), fingers):
+    for finger in fingers_of("MN_%s_%s" % (name, second), second_nmos):
         devices.append(device(finger, NMOS, nmos, stack, second, "VSS"))
-    for gate in (first, second):
-        for finger in fingers_of("MP_%s_%s" % (name, gate), fingers):
+    for gate, count in ((first, first_pmos), (second, second_pmos)):
+        for finger in fingers_of("MP_%s_%s" % (name, gate), count):
             devices.append(device(finger, PMOS, pmos, output, gate, "VDD"))
     return primitive(name, "stack", devices)
 
 
-def transmission_gate(name, side, other, nmos_gate, pmos_gate, nmos=0.5, pmos=0.5, fingers=1):
+def inverters(name, pairs, nmos=0.5, pmos=0.5, fingers=1):
+    """Stack of independent inverters, one per (input, output) pair."""
+    devices = []
+    for input, output in pairs:
+        devices += [device(finger, NMOS, nmos, output, input, "VSS") for finger in fingers_of("MN_" + output, fingers)]
+        devices += [device(finger, PMOS, pmos, output, input, "VDD") for finger in fingers_of("MP_" + output, fingers)]
+    return primitive(name, "stack", devices)
+
+
+def transmission_gate(name, side, other, nmos_gate, pmos_gate, nmos=0.5, pmos=0.5, nmos_fingers=1, pmos_fingers=1):
     """Nmos and pmos in parallel, gated by opposite clock phases, each in parallel fingers."""
-    devices = [device(finger, NMOS, nmos, side, nmos_gate, other) for finger in fingers_of("MN_" + name, fingers)]
-    devices += [device(finger, PMOS, pmos, side, pmos_gate, other) for finger in fingers_of("MP_" + name, fingers)]
+    devices = [device(finger, NMOS, nmos, side, nmos_gate, other) for finger in fingers_of("MN_" + name, nmos_fingers)]
+    devices += [device(finger, PMOS, pmos, side, pmos_gate, other) for finger in fingers_of("MP_" + name, pmos_fingers)]
     return primitive(name, "transmission_gate", devices)
 
 
@@ -67,37 +81,45 @@ def clocked_inverter(name, input, output, nmos_clock, pmos_clock, nmos=0.5, pmos
     ])
 
 
-def dice_nodes(latch, nodes, reset, nmos=0.3, pmos=0.3, reset_nmos=0.5, reset_pmos=0.3):
+def dice_nodes(latch, nodes, reset, written=None, kept=None):
     """Devices of some nodes of a DICE ring a, b, c, d.
 
     Each node has a pmos gated by the node before it and an nmos gated by the node after it.
     Nodes a and c are the written pair. Reset forces them high through a parallel pmos and an nmos
-    in series with the pull-down.
+    in series with the pull-down. written and kept give the widths of the written and the kept
+    nodes as dictionaries with keys pmos, nmos, reset_pmos and reset_nmos.
     """
+    written = dict({"pmos": 0.3, "nmos": 0.5, "reset_pmos": 0.3, "reset_nmos": 0.5}, **(written or {}))
+    kept = dict({"pmos": 0.3, "nmos": 0.5}, **(kept or {}))
     ring = ["a", "b", "c", "d"]
     devices = []
     for node in nodes:
         net = "%s_%s" % (latch, node)
         before = "%s_%s" % (latch, ring[(ring.index(node) - 1) % 4])
         after = "%s_%s" % (latch, ring[(ring.index(node) + 1) % 4])
-        written = node in ("a", "c") and reset
-        down = net + "_reset" if written else "VSS"
-        devices += [
-            device("MP_" + net, PMOS, pmos, net, before, "VDD"),
-            device("MN_" + net, NMOS, nmos, net, after, down),
-        ]
-        if written:
+        if node not in ("a", "c"):
             devices += [
-                device("MP_%s_reset" % net, PMOS, reset_pmos, net, reset, "VDD"),
-                device("MN_%s_reset" % net, NMOS, reset_nmos, down, reset, "VSS"),
+                device("MP_" + net, PMOS, kept["pmos"], net, before, "VDD"),
+                device("MN_" + net, NMOS, kept["nmos"], net, after, "VSS"),
+            ]
+            continue
+        down = net + "_reset" if reset else "VSS"
+        devices += [
+            device("MP_" + net, PMOS, written["pmos"], net, before, "VDD"),
+            device("MN_" + net, NMOS, written["nmos"], net, after, down),
+        ]
+        if reset:
+            devices += [
+                device("MP_%s_reset" % net, PMOS, written["reset_pmos"], net, reset, "VDD"),
+                device("MN_%s_reset" % net, NMOS, written["reset_nmos"], net + "_reset", reset, "VSS"),
             ]
     return devices
 
 
-def dice_core(latch, part, reset, **widths):
-    """DICE core, whole or split into halves that the cell level can place apart."""
-    nodes = {"all": "abcd", "ab": "ab", "cd": "cd"}[part]
-    return primitive("%s_core_%s" % (latch, part), "dice_core", dice_nodes(latch, nodes, reset, **widths))
+def dice_core(latch, part, reset, **options):
+    """DICE core, whole or split into halves or single nodes that the cell level can place apart."""
+    nodes = {"all": "abcd", "ab": "ab", "cd": "cd", "a": "a", "b": "b", "c": "c", "d": "d"}[part]
+    return primitive("%s_core_%s" % (latch, part), "dice_core", dice_nodes(latch, nodes, reset, **options))
 
 
 def c_element(name, first, second, output, keeper_input, nmos=0.5, pmos=0.5, keeper_nmos=0.3, keeper_pmos=0.3):

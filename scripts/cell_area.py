@@ -1,0 +1,95 @@
+# Cell area against the specification
+
+"""Judge each cell's row area, the SIZE of its LEF macro, against the area rows of the limits.
+
+usage: cell_area.py LIMITS.toml CELL.lef [CELL.lef ...]
+
+Every binding [[spec]] row whose figure is CELL.area_um2 and that has a max is judged for each cell
+whose LEF is given. A stretch row is printed and not judged. Exit codes: 0 every area within its
+binding rows, 1 an area over one, 2 bad input.
+"""
+
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+
+class AreaError(Exception):
+    pass
+
+
+def read_sizes(path):
+    """Return {macro: (width, height)} from a LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise AreaError("%s: no such LEF file" % path)
+    sizes, macro = {}, None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "MACRO":
+            if len(words) != 2:
+                raise AreaError("%s:%d: garbled MACRO line" % (path, number))
+            macro = words[1]
+        elif words[0] == "SIZE" and macro:
+            found = re.fullmatch(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", line.strip())
+            if not found:
+                raise AreaError("%s:%d: garbled SIZE line: %s" % (path, number, line.strip()))
+            sizes[macro] = (float(found.group(1)), float(found.group(2)))
+    if not sizes:
+        raise AreaError("%s: no MACRO with a SIZE" % path)
+    return sizes
+
+
+def read_rows(path):
+    """Return {cell: [(row name, max, stretch)]} of the area rows of a limits file."""
+    path = Path(path)
+    if not path.is_file():
+        raise AreaError("%s: no such limits file" % path)
+    try:
+        document = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise AreaError("%s: does not parse: %s" % (path, error))
+    rows = {}
+    for row in document.get("spec", []):
+        figure = row.get("figure", "")
+        if not figure.endswith(".area_um2") or "max" not in row:
+            continue
+        rows.setdefault(figure[: -len(".area_um2")], []).append((row["name"], float(row["max"]), bool(row.get("stretch"))))
+    return rows
+
+
+def judge(limits, lef_files):
+    """Print one line per cell and row; return the number of rows missed."""
+    rows = read_rows(limits)
+    missed = 0
+    for lef in lef_files:
+        for cell, (width, height) in sorted(read_sizes(lef).items()):
+            if cell not in rows:
+                raise AreaError("%s: no area row names %s" % (limits, cell))
+            area = round(width * height, 4)
+            for name, most, stretch in rows[cell]:
+                over = area > most
+                missed += over and not stretch
+                verdict = ("missed" if stretch else "MISSED") if over else "met"
+                print("cell_area: %s %.3f x %.3f um = %.4f um2, %s row %s at most %.4f: %s"
+                      % (cell, width, height, area, "stretch" if stretch else "binding", name, most, verdict))
+    return missed
+
+
+def main(arguments):
+    if len(arguments) < 2:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    try:
+        missed = judge(arguments[0], arguments[1:])
+    except AreaError as error:
+        print("cell_area: error: %s" % error, file=sys.stderr)
+        return 2
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -27,7 +27,7 @@ The Makefile takes the kit's folder from the environment and stops when `PDK_ROO
 | `make lef` | writes build/views/CELL.lef from the GDS with Magic |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
 | `make views` | copies each built LEF to cells/CELL/CELL.lef, for committing |
-| `make test` | `make`, the engine's unit tests, the Python tests, then `signoff run signoff/knitflop.toml` |
+| `make test` | `make`, the engine's unit tests, the Python tests, the area check, then `signoff run signoff/knitflop.toml` |
 | `make clean` | removes build/ |
 
 Each step prints one line with its CPU time (user and system time of the step and its children) and its wall time, in the form `step gds CELL: cpu U s wall W s`. The targets track real file dependencies, so you can run them in parallel with `make -j`.
@@ -35,6 +35,8 @@ Each step prints one line with its CPU time (user and system time of the step an
 ## Testing and sign-off
 
 `make test` runs every test and then `signoff run`. The last line of the sign-off run is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` also ends with status 0, but it means that some checks fail and are listed as pending.
+
+The area check, scripts/cell_area.py, judges each cell's LEF SIZE against the area rows of the locked limits. It stands in for signoff's area row, which measures the layout's bounding box. That box includes the well, ties and rails that a row cell draws past its edge, so signoff/pending holds the row with a reason that starts with 'tool:'.
 
 signoff/pending lists every figure that is not met yet and every planned cell, study and fault that is not built yet, one row each with its reason.
 
@@ -69,7 +71,7 @@ The engine reads a cell problem (its primitives and their devices, ports, keep-a
 |---|---|---|
 | primitive | order, orientation and slot of each device, diffusion sharing, gate positions, keep-apart pairs inside the primitive | z3, least width then fewest diffusion breaks, both proved |
 | cell | order and flip of the primitives, sharing across their edges, keep-apart pairs between them | exact dynamic programming over the set of primitives placed so far, lightest crowded junction, then least width, then fewest breaks |
-| routing | gate contact places and tracks with z3, then every wire on a grid of Metal1 tracks and columns and Metal2 above them | negotiated congestion, a counted number of rounds, opening breaks where shapes stay in conflict |
+| routing | gate contact places and tracks with z3, then every wire on a grid of Metal1 tracks and columns and Metal2 above them | negotiated congestion for a counted number of rounds, opening a site at the break nearest to each shape left in conflict, then closing sites again for a counted number of tries |
 
 Every z3 solve runs under one resource limit (rlimit, a count) and a fixed seed, so a run is repeatable. The engine prints the statistics of every solve, and the solution JSON keeps them in full.
 
@@ -81,13 +83,21 @@ Every z3 solve runs under one resource limit (rlimit, a count) and a fixed seed,
 | 3 | undecided |
 | 4 | resource limit reached; nothing is written |
 
-The plan asks for z3 at the cell level and for Metal2 only vertically at site columns. Neither held for this flip-flop. The z3 forms of the cell level did not prove the least width of its 13 primitives within the CI budget, and up to eleven nets cross one junction against six Metal1 tracks, so Metal2 runs in both directions at every grid column. All Metal2 is obstruction in the LEF. signoff/pending lists both, with gate poly that never jumps between columns.
+The plan asks for z3 at the cell level and for Metal2 only vertically at site columns. Neither held for this flip-flop. The z3 forms of the cell level did not prove the least width of its 14 primitives within the CI budget, and up to eleven nets cross one junction against six Metal1 tracks, so Metal2 runs in both directions at every grid column. All Metal2 is obstruction in the LEF. signoff/pending lists both, with gate poly that never jumps between columns.
 
 ## Cells
 
 | Cell | Function | Ports |
 |---|---|---|
 | knitflop_dfrbp_1 | D flip-flop with active-low reset | CLK D RESET_B Q Q_N VDD VSS |
+
+`make gds` draws the cells at these sizes. The engine prints the width and the sites on its last line.
+
+| Cell | Width (um) | Sites | Area (um2) | Area over sg13g2_dfrbp_1 |
+|---|---|---|---|---|
+| knitflop_dfrbp_1 | 48.00 | 100, of which 67 are placement | 181.44 | 3.45 |
+
+The area equals the locked bar of three kit flip-flops and a voter, so the spec row passes but leaves no margin. The routing adds a third to the placement width, and signoff/pending holds the row for the routed width that is not proved least.
 
 ## Repository layout
 
