@@ -51,8 +51,11 @@ Design review of the knitflop plan
      - medium
      - Exact column positions give the 0.51 um contacted pitch.
      - Spec rows ``area_dfrbp_below_tmr`` (binding) and ``area_dfrbp_near_kit``
-       (stretch). The rows for the three cells not drawn yet are pending, for
-       example ``knitflop:spec:area_dfsbp_below_tmr``.
+       (stretch). ``scripts/cell_area.py`` judges them on the LEF size in ``make test``,
+       because signoff measures the bounding box with the well and rails past the cell
+       edge (``knitflop:spec:area_dfrbp_below_tmr``, a 'tool:' row). The rows for the
+       three cells not drawn yet are pending, for example
+       ``knitflop:spec:area_dfsbp_below_tmr``.
    * - 5
      - Characterisation needs more CPU time than its budget.
      - high

@@ -380,7 +380,7 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
 
     // Close opened sites again for a counted number of tries, the most opened break first; a
     // break that cannot close is not tried again
-    const int tries = 10;
+    const int tries = 24;
     int closed = 0;
     std::set<std::size_t> kept;
     for (int number = 0; number < tries; ++number) {

@@ -41,8 +41,7 @@ bool overlaps_x(const Box& box, Length low, Length high) { return box[2] >= low 
 
 GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row, const Template& row_template,
                      Budget& budget, const std::vector<Pin>& pins, const std::vector<Box>& diffusion, Length width,
-                     const std::string& name, std::vector<Length>* crowded, const std::vector<std::string>& first,
-                     std::set<std::string>* troubled) {
+                     const std::string& name, std::vector<Length>* crowded) {
     (void)budget;
     auto start_time = std::chrono::steady_clock::now();
     const Length half = row.trunk_width / 2;
@@ -761,20 +760,6 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         return span_a != span_b ? span_a > span_b : a < b;
     });
 
-    // Bring the nets the caller names to the front, in its order
-    std::vector<int> leading;
-    for (const std::string& net_name : first) {
-        auto found = net_index.find(net_name);
-        if (found != net_index.end() && found->second <= signals &&
-            std::find(leading.begin(), leading.end(), found->second) == leading.end())
-            leading.push_back(found->second);
-    }
-    std::stable_partition(net_order.begin(), net_order.end(), [&](int net) {
-        return std::find(leading.begin(), leading.end(), net) != leading.end();
-    });
-    std::stable_sort(net_order.begin(), net_order.begin() + static_cast<long>(leading.size()), [&](int a, int b) {
-        return std::find(leading.begin(), leading.end(), a) < std::find(leading.begin(), leading.end(), b);
-    });
     int iteration = 0, overused = -1;
     for (iteration = 1; iteration <= iterations; ++iteration) {
         for (int net : net_order) {
@@ -1018,10 +1003,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                 for (int user : users[neighbour.other])
                     for (int mine : users[e])
                         if (user != mine || neighbour.kind == Near::hard) bad = true;
-            if (!bad) continue;
-            crowded->push_back((elements[e].box[0] + elements[e].box[2]) / 2);
-            if (troubled)
-                for (int user : users[e]) troubled->insert(names[user]);
+            if (bad) crowded->push_back((elements[e].box[0] + elements[e].box[2]) / 2);
         }
         for (Length place : small_places) crowded->push_back(place);
     }

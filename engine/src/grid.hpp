@@ -4,14 +4,11 @@
 
 #include "solver.hpp"
 
-#include <set>
-
 namespace knitflop {
 
 // Route every signal net of the placed pins; fails with unsatisfiable when no routing exists
 GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row, const Template& row_template,
                      Budget& budget, const std::vector<Pin>& pins, const std::vector<Box>& diffusion, Length width,
-                     const std::string& name, std::vector<Length>* crowded = nullptr,
-                     const std::vector<std::string>& first = {}, std::set<std::string>* troubled = nullptr);
+                     const std::string& name, std::vector<Length>* crowded = nullptr);
 
 }  // namespace knitflop

@@ -95,9 +95,9 @@ The plan asks for z3 at the cell level and for Metal2 only vertically at site co
 
 | Cell | Width (um) | Sites | Area (um2) | Area over sg13g2_dfrbp_1 |
 |---|---|---|---|---|
-| knitflop_dfrbp_1 | 48.00 | 100, of which 67 are placement | 181.44 | 3.45 |
+| knitflop_dfrbp_1 | 47.04 | 98, of which 67 are placement | 177.81 | 3.38 |
 
-The area equals the locked bar of three kit flip-flops and a voter, so the spec row passes but leaves no margin. The routing adds a third to the placement width, and signoff/pending holds the row for the routed width that is not proved least.
+The area lies 2% under the locked bar of three kit flip-flops and a voter. The routing adds half the placement width again, and signoff/pending holds the row for the routed width that is not proved least.
 
 ## Repository layout
 
