@@ -752,6 +752,16 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         return true;
     };
 
+    // Tell whether a used shape is shared or too close to a shape it must not near
+    auto in_conflict = [&](int e) {
+        bool bad = users[e].size() > 1;
+        for (const Neighbour& neighbour : near[e])
+            for (int user : users[neighbour.other])
+                for (int mine : users[e])
+                    if (user != mine || neighbour.kind == Near::hard) bad = true;
+        return bad;
+    };
+
     // Route all nets in a fixed order, the widest first
     std::vector<int> net_order;
     for (int net = 1; net <= signals; ++net) net_order.push_back(net);
@@ -784,11 +794,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                       << " same-net close " << same_net_close << " other-net close " << other_net_close << "\n";
         for (std::size_t e = 0; e < elements.size(); ++e) {
             if (users[e].empty()) continue;
-            bool bad = users[e].size() > 1;
-            for (const Neighbour& neighbour : near[e])
-                for (int user : users[neighbour.other])
-                    for (int mine : users[e])
-                        if (user != mine || neighbour.kind == Near::hard) bad = true;
+            bool bad = in_conflict(static_cast<int>(e));
             if (bad && std::getenv("KNITFLOP_DEBUG") && iteration == iterations && overused < 40) {
                 std::cerr << "conflict " << static_cast<int>(elements[e].kind) << " x " << elements[e].box[0] << ".." << elements[e].box[2]
                           << " y " << elements[e].box[1] << ".." << elements[e].box[3] << " users";
@@ -996,15 +1002,9 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
     }
     // Tell the caller where the conflicts stand
     if (overused != 0 && crowded) {
-        for (std::size_t e = 0; e < elements.size(); ++e) {
-            if (users[e].empty()) continue;
-            bool bad = users[e].size() > 1;
-            for (const Neighbour& neighbour : near[e])
-                for (int user : users[neighbour.other])
-                    for (int mine : users[e])
-                        if (user != mine || neighbour.kind == Near::hard) bad = true;
-            if (bad) crowded->push_back((elements[e].box[0] + elements[e].box[2]) / 2);
-        }
+        for (std::size_t e = 0; e < elements.size(); ++e)
+            if (!users[e].empty() && in_conflict(static_cast<int>(e)))
+                crowded->push_back((elements[e].box[0] + elements[e].box[2]) / 2);
         for (Length place : small_places) crowded->push_back(place);
     }
     if (overused != 0)

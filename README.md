@@ -83,7 +83,7 @@ Every z3 solve runs under one resource limit (rlimit, a count) and a fixed seed,
 | 3 | undecided |
 | 4 | resource limit reached; nothing is written |
 
-The plan asks for z3 at the cell level and for Metal2 only vertically at site columns. Neither held for this flip-flop. The z3 forms of the cell level did not prove the least width of its 14 primitives within the CI budget, and up to eleven nets cross one junction against six Metal1 tracks, so Metal2 runs in both directions at every grid column. All Metal2 is obstruction in the LEF. signoff/pending lists both, with gate poly that never jumps between columns.
+The plan asks for z3 at the cell level and for Metal2 only vertically at site columns. Neither held for this flip-flop. The z3 forms of the cell level did not prove the least width of its 14 primitives within the CI budget, and up to seven nets cross one junction between primitives against six Metal1 tracks, so Metal2 runs in both directions at every grid column. All Metal2 is obstruction in the LEF. signoff/pending lists both, with gate poly that never jumps between columns.
 
 ## Cells
 
