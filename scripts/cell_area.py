@@ -15,6 +15,10 @@ import tomllib
 from pathlib import Path
 
 
+# A SIZE line with two plain decimal numbers
+SIZE_LINE = re.compile(r"SIZE\s+([0-9]+(?:\.[0-9]+)?)\s+BY\s+([0-9]+(?:\.[0-9]+)?)\s*;")
+
+
 class AreaError(Exception):
     pass
 
@@ -34,7 +38,7 @@ def read_sizes(path):
                 raise AreaError("%s:%d: garbled MACRO line" % (path, number))
             macro = words[1]
         elif words[0] == "SIZE" and macro:
-            found = re.fullmatch(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", line.strip())
+            found = SIZE_LINE.fullmatch(line.strip())
             if not found:
                 raise AreaError("%s:%d: garbled SIZE line: %s" % (path, number, line.strip()))
             sizes[macro] = (float(found.group(1)), float(found.group(2)))
@@ -57,6 +61,8 @@ def read_rows(path):
         figure = row.get("figure", "")
         if not figure.endswith(".area_um2") or "max" not in row:
             continue
+        if not isinstance(row.get("name"), str) or isinstance(row["max"], bool) or not isinstance(row["max"], (int, float)):
+            raise AreaError("%s: area row %s needs a name and a numeric max" % (path, row.get("name", figure)))
         rows.setdefault(figure[: -len(".area_um2")], []).append((row["name"], float(row["max"]), bool(row.get("stretch"))))
     return rows
 

@@ -72,6 +72,12 @@ def test_garbled_size_fails(tmp_path):
     assert "garbled SIZE line" in result.stderr
 
 
+def test_garbled_number_fails(tmp_path):
+    result = run(tmp_path, lef(48.0).replace("48.000", "48..0"))
+    assert result.returncode == 2
+    assert "garbled SIZE line" in result.stderr
+
+
 def test_lef_without_size_fails(tmp_path):
     result = run(tmp_path, "VERSION 5.7 ;\nMACRO trial_cell\nEND trial_cell\n")
     assert result.returncode == 2
@@ -88,6 +94,12 @@ def test_garbled_limits_fail(tmp_path):
     result = run(tmp_path, lef(48.0), limits_text="[[spec]\nname = ")
     assert result.returncode == 2
     assert "does not parse" in result.stderr
+
+
+def test_area_row_with_a_text_max_fails(tmp_path):
+    result = run(tmp_path, lef(48.0), limits_text=LIMITS.replace("max = 181.4400", 'max = "181.44"'))
+    assert result.returncode == 2
+    assert "area row area_trial_below_bar needs a name and a numeric max" in result.stderr
 
 
 def test_cell_without_a_row_fails(tmp_path):

@@ -1,10 +1,11 @@
 // Cell level: primitive order and flip, sharing across edges, routing and keep-apart
 
-#include <set>
 #include <algorithm>
 #include <chrono>
 #include <cstdlib>
 #include <iostream>
+#include <numeric>
+#include <set>
 
 #include "grid.hpp"
 
@@ -293,7 +294,7 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
 
     // Place the primitives with the sites opened before each, and route
     std::vector<int> opened(size, 0);  // sites added before each primitive
-    auto attempt = [&](const std::string& label, std::vector<Length>& crowded) {
+    auto origins = [&]() {
         Length extra = 0;
         std::vector<Length> moved(size);
         for (std::size_t k = 0; k < size; ++k) {
@@ -301,42 +302,42 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
             extra += opened[i] * row_template.site_width;
             moved[i] = base_origin[i] + extra;
         }
-        CellSolution trial = solution;
-        trial.origin = moved;
-        trial.width = high * row_template.site_width + extra;
+        return moved;
+    };
+    auto opened_sites = [&]() { return std::accumulate(opened.begin(), opened.end(), 0); };
+    auto attempt = [&](const std::string& label, std::vector<Length>& crowded) {
+        std::vector<Length> moved = origins();
+        Length width = (high + opened_sites()) * row_template.site_width;
+        auto placed_x = [&](std::size_t i, Length x) {
+            return solution.flipped[i] ? moved[i] + primitives[i].width - x : moved[i] + x;
+        };
         std::vector<Box> diffusion;
         for (std::size_t i = 0; i < size; ++i)
             for (const PlacedDevice& placed : primitives[i].placed) {
                 const Device& device = problem.devices[placed.device];
-                Length x = trial.flipped[i] ? moved[i] + primitives[i].width - placed.x : moved[i] + placed.x;
+                Length x = placed_x(i, placed.x);
                 Length y0 = device.pmos ? row.pmos_top - device.width : row.nmos_bottom;
                 diffusion.push_back({x - row.activ_end, y0, x + row.activ_end, y0 + device.width});
             }
-        trial.pins.clear();
+        std::vector<Pin> pins;
         for (std::size_t pin = 0; pin < local_pins.size(); ++pin) {
-            Pin placed = local_pins[pin];
-            int i = owner[pin];
-            placed.x = trial.flipped[i] ? moved[i] + primitives[i].width - placed.x : moved[i] + placed.x;
-            trial.pins.push_back(placed);
+            pins.push_back(local_pins[pin]);
+            pins.back().x = placed_x(owner[pin], local_pins[pin].x);
         }
+        GridRoute route;
         try {
-            trial.route = route_grid(problem, rules, row, row_template, budget, trial.pins, diffusion, trial.width,
-                                     problem.cell + " " + label, &crowded);
+            route = route_grid(problem, rules, row, row_template, budget, pins, diffusion, width,
+                               problem.cell + " " + label, &crowded);
         } catch (const EngineError& error) {
             if (error.code != unsatisfiable) throw;
             std::cout << "  routing  " << problem.cell << ": " << error.what() << "\n";
             return false;
         }
-        solution.origin = trial.origin;
-        solution.width = trial.width;
-        solution.pins = trial.pins;
-        solution.route = trial.route;
+        solution.origin = moved;
+        solution.width = width;
+        solution.pins = pins;
+        solution.route = route;
         return true;
-    };
-    auto opened_sites = [&]() {
-        int total = 0;
-        for (int count : opened) total += count;
-        return total;
     };
 
     // Widen where routing fails, for a counted number of rounds. Each round opens by one site the
@@ -353,15 +354,14 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
         stuck = crowded.size() <= few ? stuck + 1 : 0;
         std::set<std::size_t> widened;
         if (stuck < 3) {
+            std::vector<Length> moved = origins();
             for (Length x : crowded) {
                 std::size_t nearest = size;
                 Length best = -1;
                 for (std::size_t k = 1; k < size; ++k) {
                     std::size_t i = sequence[k];
                     if (joined[i]) continue;
-                    Length at = base_origin[i];
-                    for (std::size_t m = 0; m <= k; ++m) at += opened[sequence[m]] * row_template.site_width;
-                    Length distance_to = std::abs(at - x);
+                    Length distance_to = std::abs(moved[i] - x);
                     if (best < 0 || distance_to < best) { best = distance_to; nearest = i; }
                 }
                 if (nearest < size) widened.insert(nearest);

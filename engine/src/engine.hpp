@@ -115,6 +115,7 @@ struct Row {
     Length column_offset, activ_end, pitch_contacted, pitch_uncontacted, pitch_break;
     Length pad, pad_clear_x, trunk_width, strap_width;
     Length trunk_end_gate, strap_keepout, pad_shift;
+    Length contact_reach;  // least distance from a gate contact's centre to diffusion
     int track_low, track_high, gate_track_low, gate_track_high, cut_track_gap;
     Length min_trunk, track_pitch, track_offset;
     Length track_y(int track) const { return track_offset + track_pitch * track; }

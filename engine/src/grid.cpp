@@ -580,6 +580,29 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         run_of[net] = -1;
     };
 
+    // Tell whether a near shape is one of this net's, closer than the space rule across a gap
+    // that filling the shapes between would close
+    auto bridges_own = [&](const Neighbour& neighbour, int net) {
+        if (neighbour.kind != Near::bridged) return false;
+        const std::vector<int>& others = users[neighbour.other];
+        return std::find(others.begin(), others.end(), net) != others.end() || fixed_net[neighbour.other] == net;
+    };
+
+    // List the shapes that fill such a gap: the node between two stacked shapes, or the wires and
+    // nodes along the track
+    auto shapes_between = [&](const Neighbour& neighbour) {
+        std::vector<int> shapes;
+        bool lower = neighbour.layer == metal1;
+        if (neighbour.from == neighbour.to)
+            shapes.push_back(lower ? node[neighbour.from][neighbour.band] : m2node[neighbour.from][neighbour.band]);
+        for (int c = neighbour.from; c < neighbour.to; ++c) {
+            shapes.push_back(wire_at(neighbour.layer, c, neighbour.band));
+            shapes.push_back(lower ? node[c][neighbour.band] : m2node[c][neighbour.band]);
+            shapes.push_back(lower ? node[c + 1][neighbour.band] : m2node[c + 1][neighbour.band]);
+        }
+        return shapes;
+    };
+
     // Grow one net's tree: from its run or first terminal, join the nearest terminal each time
     auto route_net = [&](int net) -> bool {
         NetPlan& plan = plans[net];
@@ -723,27 +746,11 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             std::vector<int> current = owned[net];
             for (int e : current) {
                 for (const Neighbour& neighbour : near[e]) {
-                    if (neighbour.kind != Near::bridged) continue;
-                    if (std::find(users[neighbour.other].begin(), users[neighbour.other].end(), net) == users[neighbour.other].end() &&
-                        fixed_net[neighbour.other] != net)
-                        continue;
-                    if (neighbour.from == neighbour.to) {
-                        int between = neighbour.layer == metal1 ? node[neighbour.from][neighbour.band]
-                                                                : m2node[neighbour.from][neighbour.band];
+                    if (!bridges_own(neighbour, net)) continue;
+                    for (int between : shapes_between(neighbour)) {
                         if (!owns[net][between]) {
                             occupy(net, between);
                             filled = true;
-                        }
-                    }
-                    for (int c = neighbour.from; c < neighbour.to; ++c) {
-                        bool lower = neighbour.layer == metal1;
-                        int left_node = lower ? node[c][neighbour.band] : m2node[c][neighbour.band];
-                        int right_node = lower ? node[c + 1][neighbour.band] : m2node[c + 1][neighbour.band];
-                        for (int e2 : {wire_at(neighbour.layer, c, neighbour.band), left_node, right_node}) {
-                            if (!owns[net][e2]) {
-                                occupy(net, e2);
-                                filled = true;
-                            }
                         }
                     }
                 }
@@ -956,24 +963,16 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             std::vector<int> current = owned[net];
             for (int e : current) {
                 for (const Neighbour& neighbour : near[e]) {
-                    if (neighbour.kind != Near::bridged || neighbour.from == neighbour.to) continue;
-                    if (std::find(users[neighbour.other].begin(), users[neighbour.other].end(), net) == users[neighbour.other].end() &&
-                        fixed_net[neighbour.other] != net)
-                        continue;
-                    for (int c = neighbour.from; c < neighbour.to; ++c) {
-                        bool lower = neighbour.layer == metal1;
-                        int left_node = lower ? node[c][neighbour.band] : m2node[c][neighbour.band];
-                        int right_node = lower ? node[c + 1][neighbour.band] : m2node[c + 1][neighbour.band];
-                        for (int between : {wire_at(neighbour.layer, c, neighbour.band), left_node, right_node}) {
-                            if (owns[net][between]) continue;
-                            if (!free_for(between, net)) {
-                                ++overused;
-                                small_places.push_back((elements[between].box[0] + elements[between].box[2]) / 2);
-                                continue;
-                            }
-                            occupy(net, between);
-                            ++grown;
+                    if (neighbour.from == neighbour.to || !bridges_own(neighbour, net)) continue;
+                    for (int between : shapes_between(neighbour)) {
+                        if (owns[net][between]) continue;
+                        if (!free_for(between, net)) {
+                            ++overused;
+                            small_places.push_back((elements[between].box[0] + elements[between].box[2]) / 2);
+                            continue;
                         }
+                        occupy(net, between);
+                        ++grown;
                     }
                 }
             }

@@ -190,12 +190,12 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
         ChannelPin gate_pin{device.gate, PinKind::gate, position[d], pad_x, {}, context.bool_val(true)};
 
         // The contact keeps its distance from the gate's own diffusion
-        Length reach = std::max(rules.contact / 2 + rules.contact_poly_to_activ, row.pad / 2 + rules.gate_to_activ);
         gate_pin.lowest = row.gate_track_high + 1;
         gate_pin.highest = row.gate_track_low - 1;
         for (int track = row.gate_track_low; track <= row.gate_track_high; ++track) {
             Length y = row.track_y(track);
-            bool clear = device.pmos ? y + reach <= row.pmos_top - device.width : y - reach >= row.nmos_bottom + device.width;
+            bool clear = device.pmos ? y + row.contact_reach <= row.pmos_top - device.width
+                                     : y - row.contact_reach >= row.nmos_bottom + device.width;
             if (clear) {
                 gate_pin.lowest = std::min(gate_pin.lowest, track);
                 gate_pin.highest = std::max(gate_pin.highest, track);

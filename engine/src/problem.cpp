@@ -217,12 +217,12 @@ Row derive_row(const Rules& rules, const Template& t, const Problem& problem) {
         if (device.length != rules.nmos_length_min && device.length != rules.pmos_length_min)
             fail(bad_input, "device " + device.name + ": only the minimum length is drawn");
     }
-    Length reach = std::max(rules.contact / 2 + rules.contact_poly_to_activ, row.pad / 2 + rules.gate_to_activ);
+    row.contact_reach = std::max(rules.contact / 2 + rules.contact_poly_to_activ, row.pad / 2 + rules.gate_to_activ);
     row.gate_track_low = 1000;
     row.gate_track_high = -1;
     for (int track = row.track_low; track <= row.track_high; ++track) {
         Length y = row.track_y(track);
-        if (y - reach >= nmos_top && y + reach <= pmos_bottom) {
+        if (y - row.contact_reach >= nmos_top && y + row.contact_reach <= pmos_bottom) {
             row.gate_track_low = std::min(row.gate_track_low, track);
             row.gate_track_high = std::max(row.gate_track_high, track);
         }

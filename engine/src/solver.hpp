@@ -61,10 +61,10 @@ class Model {
     std::vector<std::string> disabled_;
 };
 
-// Sum of 0/1 terms
 // Print one line of a solve's statistics
 void print_statistics(const json& stats);
 
+// Sum of 0/1 terms
 z3::expr sum_true(z3::context& context, const std::vector<z3::expr>& terms);
 
 }  // namespace knitflop

@@ -112,7 +112,7 @@ class Stack(EnginePCell):
             item = primitives.buffer("buffer", self.first, self.middle, self.output, self.nmos, self.pmos, self.fingers)
         elif self.function == "nand2":
             item = primitives.nand2("nand2", self.first, self.second, self.output, self.stack, self.nmos, self.pmos,
-                                    (self.fingers,) * 4)
+                                    self.fingers)
         else:
             raise PCellError("function %s is none of inverter, buffer, nand2" % self.function)
         return standalone_problem("knitflop_" + self.function, item)

@@ -37,30 +37,16 @@ def buffer(name, input, middle, output, nmos=0.5, pmos=0.5, fingers=1):
     return primitive(name, "stack", devices)
 
 
-def nand2(name, first, second, output, stack, nmos=0.5, pmos=0.5, fingers=(1, 1, 1, 1)):
-    """Stack of two nmos in series and two pmos in parallel.
-
-    fingers gives the parallel fingers of the first nmos, the second nmos, the first pmos and the
-    second pmos.
-    """
-    first_nmos, second_nmos, first_pmos, second_pmos = fingers
+def nand2(name, first, second, output, stack, nmos=0.5, pmos=0.5, fingers=1):
+    """Stack of two nmos in series and two pmos in parallel, each device in parallel fingers."""
     devices = []
-    for finger in fingers_of("MN_%s_%s" % (name, first), first_nmos):
+    for finger in fingers_of("MN_%s_%s" % (name, first), fingers):
         devices.append(device(finger, NMOS, nmos, output, first, stack))
-    for finger in fingers_of("MN_%s_%s" % (name, second), second_nmos):
+    for finger in fingers_of("MN_%s_%s" % (name, second), fingers):
         devices.append(device(finger, NMOS, nmos, stack, second, "VSS"))
-    for gate, count in ((first, first_pmos), (second, second_pmos)):
-        for finger in fingers_of("MP_%s_%s" % (name, gate), count):
+    for gate in (first, second):
+        for finger in fingers_of("MP_%s_%s" % (name, gate), fingers):
             devices.append(device(finger, PMOS, pmos, output, gate, "VDD"))
-    return primitive(name, "stack", devices)
-
-
-def inverters(name, pairs, nmos=0.5, pmos=0.5, fingers=1):
-    """Stack of independent inverters, one per (input, output) pair."""
-    devices = []
-    for input, output in pairs:
-        devices += [device(finger, NMOS, nmos, output, input, "VSS") for finger in fingers_of("MN_" + output, fingers)]
-        devices += [device(finger, PMOS, pmos, output, input, "VDD") for finger in fingers_of("MP_" + output, fingers)]
     return primitive(name, "stack", devices)
 
 
@@ -117,8 +103,8 @@ def dice_nodes(latch, nodes, reset, written=None, kept=None):
 
 
 def dice_core(latch, part, reset, **options):
-    """DICE core, whole or split into halves or single nodes that the cell level can place apart."""
-    nodes = {"all": "abcd", "ab": "ab", "cd": "cd", "a": "a", "b": "b", "c": "c", "d": "d"}[part]
+    """DICE core, whole or split into halves that the cell level can place apart."""
+    nodes = {"all": "abcd", "ab": "ab", "cd": "cd"}[part]
     return primitive("%s_core_%s" % (latch, part), "dice_core", dice_nodes(latch, nodes, reset, **options))
 
 
