@@ -46,14 +46,23 @@ Length junction_gap(const Rules& rules, const Row& row, const Side& left, const 
     return gap;
 }
 
+// Both rows share one diffusion column across the junction; widths may differ, since the Activ
+// steps between them
 bool junction_shares(const Side& left, const Side& right) {
     for (int pmos = 0; pmos < 2; ++pmos) {
         if (!left.present[pmos] || !right.present[pmos]) return false;
-        if (!left.edge[pmos] || !right.edge[pmos] || left.net[pmos] != right.net[pmos] ||
-            left.width[pmos] != right.width[pmos])
-            return false;
+        if (!left.edge[pmos] || !right.edge[pmos] || left.net[pmos] != right.net[pmos]) return false;
     }
     return true;
+}
+
+// Distance between the edge gates of a shared junction: a contacted pitch, or the step pitch
+// where a row changes width
+Length junction_pitch(const Row& row, const Side& left, const Side& right) {
+    Length pitch = row.pitch_contacted;
+    for (int pmos = 0; pmos < 2; ++pmos)
+        if (left.width[pmos] != right.width[pmos]) pitch = std::max(pitch, row.pitch_step);
+    return pitch;
 }
 
 // Room from the cell edge to the outer gate: half the diffusion space, and the pSD enclosure of
@@ -103,7 +112,8 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
                 Side left_side = side_of(primitives[i], pair / 2, true);
                 Side right_side = side_of(primitives[j], pair % 2, false);
                 joins[i][j][pair] = junction_shares(left_side, right_side);
-                gap[i][j][pair] = joins[i][j][pair] ? row.pitch_contacted : junction_gap(rules, row, left_side, right_side);
+                gap[i][j][pair] = joins[i][j][pair] ? junction_pitch(row, left_side, right_side)
+                                                    : junction_gap(rules, row, left_side, right_side);
             }
         }
     }

@@ -14,6 +14,10 @@ z3::expr Channel::pin_track(int pin) const {
     return z3::ite(attach_[pin], net.track1, net.track2);
 }
 
+// A gate contact has a track of its own, so that the placement alone can be solved with the
+// routing groups left out; the routing ties it to the trunk its pin attaches to
+z3::expr Channel::contact_track(int pin) const { return contact_[pin]; }
+
 z3::expr Channel::blocks(int pin, const z3::expr& track) const {
     const ChannelPin& found = pins_[pin];
     z3::context& context = model_.context;
@@ -60,6 +64,8 @@ void Channel::build(const std::vector<ChannelPin>& pins, const std::vector<Chann
             attach_.push_back(model_.boolean("attach:" + pin.net + ":" + std::to_string(index)));
         else
             attach_.push_back(context.bool_val(true));
+        if (pin.kind == PinKind::gate) contact_.push_back(model_.integer("contact:" + pin.net + ":" + std::to_string(index)));
+        else contact_.push_back(context.int_val(-1));
     }
 
     // Place each net's trunks
@@ -104,7 +110,9 @@ void Channel::build(const std::vector<ChannelPin>& pins, const std::vector<Chann
             if (found.kind == PinKind::gate) {
                 int lowest = found.lowest >= 0 ? found.lowest : row_.gate_track_low;
                 int highest = found.highest >= 0 ? found.highest : row_.gate_track_high;
-                model_.add(z3::implies(active, pin_track(pin) >= lowest && pin_track(pin) <= highest), "contacts");
+                model_.add(z3::implies(active, contact_track(pin) >= lowest && contact_track(pin) <= highest),
+                           "contacts");
+                model_.add(z3::implies(active, contact_track(pin) == pin_track(pin)), "routing: pins");
             }
         }
 
@@ -188,12 +196,12 @@ void Channel::gate_rules(const std::vector<GateItem>& gates) {
             if (a == b || gates[a].group != gates[b].group) continue;
             const GateItem& pad = gates[a];
             const GateItem& line = gates[b];
-            z3::expr pad_track = pin_track(pad.pin), line_track = pin_track(line.pin);
+            z3::expr pad_track = contact_track(pad.pin), line_track = contact_track(line.pin);
 
             // One poly where both rows' gates share a slot and a net
             z3::expr straight = context.bool_val(pad.net == line.net && pad.pmos != line.pmos) && pad.x == line.x;
             if (a < b && pad.net == line.net && pad.pmos != line.pmos)
-                model_.add(z3::implies(straight, pad.shift == line.shift), "contacts");
+                model_.add(z3::implies(straight, pad.shift == line.shift && pad_track == line_track), "contacts");
 
             // A pad beside another gate's poly needs that poly to stop short of it
             z3::expr clear = line.pmos ? line_track - pad_track >= gap : pad_track - line_track >= gap;
@@ -225,7 +233,9 @@ ChannelResult Channel::extract() const {
     for (std::size_t pin = 0; pin < pins_.size(); ++pin)
         result.pin_tracks.push_back(pins_[pin].kind == PinKind::supply || !model_.truth(pins_[pin].active)
                                         ? -1
-                                        : static_cast<int>(model_.value(pin_track(static_cast<int>(pin)))));
+                                        : static_cast<int>(model_.value(pins_[pin].kind == PinKind::gate
+                                                                            ? contact_track(static_cast<int>(pin))
+                                                                            : pin_track(static_cast<int>(pin)))));
     return result;
 }
 

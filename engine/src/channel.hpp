@@ -50,7 +50,7 @@ class Channel {
 
     // Keep gate contact pads clear of other gates' poly, within each group
     void gate_rules(const std::vector<GateItem>& gates);
-    z3::expr track_of(int pin) const { return pin_track(pin); }
+    z3::expr track_of(int pin) const { return contact_track(pin); }
 
     z3::expr splits() const { return splits_; }
     z3::expr wirelength() const { return wirelength_; }
@@ -64,7 +64,8 @@ class Channel {
         std::vector<int> pins;
     };
 
-    z3::expr pin_track(int pin) const;
+    z3::expr pin_track(int pin) const;   // the trunk a pin attaches to
+    z3::expr contact_track(int pin) const;  // gate pins: the track of the contact itself
     z3::expr blocks(int pin, const z3::expr& track) const;
 
     Model& model_;
@@ -73,6 +74,7 @@ class Channel {
     const Template& template_;
     std::vector<ChannelPin> pins_;
     std::vector<z3::expr> attach_;
+    std::vector<z3::expr> contact_;  // per pin; gate pins have their own variable
     std::vector<int> pin_net_;
     std::vector<NetVars> nets_;
     z3::expr splits_, wirelength_, metal2_length_;

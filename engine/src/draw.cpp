@@ -60,17 +60,54 @@ json draw(const Problem& problem, const Rules& rules, const Row& row, const Temp
             gate_track[{found.x, found.net, found.gate_pmos}] = {cell.route.pad_track[pin], cell.route.pad_x[pin]};
     }
 
-    // Draw each device's diffusion, gate and gate contact
-    json placed = json::array();
-    for (std::size_t i = 0; i < primitives.size(); ++i) {
+    // Find each device's place in the cell
+    struct Placed {
+        int primitive;
+        const PlacedDevice* place;
+        Length x;
+    };
+    std::vector<Placed> devices;
+    for (std::size_t i = 0; i < primitives.size(); ++i)
         for (const PlacedDevice& device_place : primitives[i].placed) {
-            const Device& device = problem.devices[device_place.device];
             Length x = cell.flipped[i] ? cell.origin[i] + primitives[i].width - device_place.x
                                        : cell.origin[i] + device_place.x;
+            devices.push_back({static_cast<int>(i), &device_place, x});
+        }
+
+    // Where two devices of a row share a diffusion and their widths differ, the wider one's Activ
+    // ends Act.c past its gate and the narrower one's Activ, which holds the contacts, runs on
+    std::vector<Length> activ_left(devices.size()), activ_right(devices.size());
+    for (std::size_t a = 0; a < devices.size(); ++a) {
+        activ_left[a] = devices[a].x - row.activ_end;
+        activ_right[a] = devices[a].x + row.activ_end;
+    }
+    for (int pmos = 0; pmos < 2; ++pmos) {
+        std::vector<std::size_t> order;
+        for (std::size_t a = 0; a < devices.size(); ++a)
+            if (problem.devices[devices[a].place->device].pmos == static_cast<bool>(pmos)) order.push_back(a);
+        std::sort(order.begin(), order.end(), [&](std::size_t one, std::size_t two) { return devices[one].x < devices[two].x; });
+        for (std::size_t k = 0; k + 1 < order.size(); ++k) {
+            std::size_t a = order[k], b = order[k + 1];
+            if (devices[b].x - devices[a].x >= row.pitch_break) continue;
+            const Device& left = problem.devices[devices[a].place->device];
+            const Device& right = problem.devices[devices[b].place->device];
+            if (left.width > right.width) activ_right[a] = devices[a].x + left.length / 2 + rules.activ_extension;
+            if (right.width > left.width) activ_left[b] = devices[b].x - right.length / 2 - rules.activ_extension;
+        }
+    }
+
+    // Draw each device's diffusion, gate and gate contact
+    json placed = json::array();
+    for (std::size_t a = 0; a < devices.size(); ++a) {
+        {
+            std::size_t i = devices[a].primitive;
+            const PlacedDevice& device_place = *devices[a].place;
+            const Device& device = problem.devices[device_place.device];
+            Length x = devices[a].x;
             bool source_left = device_place.flipped != cell.flipped[i];
             Length y0 = device.pmos ? row.pmos_top - device.width : row.nmos_bottom;
             Length y1 = y0 + device.width;
-            canvas.box(activ, x - row.activ_end, y0, x + row.activ_end, y1);
+            canvas.box(activ, activ_left[a], y0, activ_right[a], y1);
             auto found = gate_track.find({x, device.gate, device.pmos});
             if (found == gate_track.end()) fail(undecided, "draw: gate of " + device.name + " has no contact");
             Length y = row.track_y(found->second.first);
@@ -88,11 +125,15 @@ json draw(const Problem& problem, const Rules& rules, const Row& row, const Temp
         }
     }
 
-    // Draw contacts and straps of each diffusion column once
-    std::set<std::pair<bool, Length>> columns;
+    // Draw contacts and straps of each diffusion column once, fitting its narrowest device
+    std::map<std::pair<bool, Length>, const Pin*> columns;
     for (const Pin& found : cell.pins) {
         if (found.kind == PinKind::gate) continue;
-        if (!columns.insert({found.pmos, found.x}).second) continue;
+        auto& narrowest = columns[{found.pmos, found.x}];
+        if (!narrowest || found.width < narrowest->width) narrowest = &found;
+    }
+    for (auto& [place, narrowest] : columns) {
+        const Pin& found = *narrowest;
         Column column = diffusion_contacts(rules, row, found.pmos, found.width);
         for (Length centre : column.centres)
             canvas.box(contact, found.x - rules.contact / 2, centre - rules.contact / 2, found.x + rules.contact / 2,

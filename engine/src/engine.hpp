@@ -113,6 +113,7 @@ Problem read_problem(const std::string& path, const std::map<std::string, Device
 struct Row {
     Length nmos_bottom, pmos_top, nmos_top_limit, pmos_bottom_limit;
     Length column_offset, activ_end, pitch_contacted, pitch_uncontacted, pitch_break;
+    Length pitch_step;  // least pitch of two gates sharing a diffusion whose widths differ
     Length pad, pad_clear_x, trunk_width, strap_width;
     Length trunk_end_gate, strap_keepout, pad_shift;
     Length contact_reach;  // least distance from a gate contact's centre to diffusion
@@ -171,6 +172,7 @@ struct PrimitiveSolution {
     std::string net_left[2], net_right[2];
     Length width_left[2], width_right[2];
     bool has_row[2];
+    bool crossed = false;                     // gates of two nets share a slot
     json stats;
 };
 
@@ -210,8 +212,9 @@ struct CellSolution {
 
 // Levels, sharing one resource budget
 struct Budget;
+// crossed_slots: gates of different nets in the two rows may share a slot, each with its own poly
 PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, const Row& row,
-                                  const Template& row_template, Budget& budget, int index);
+                                  const Template& row_template, Budget& budget, int index, bool crossed_slots = true);
 CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& row, const Template& row_template,
                         Budget& budget, const std::vector<PrimitiveSolution>& primitives);
 Length keep_apart_reach(const Row& row, const Rules& rules, const KeepApart& keep, bool first_pmos,

@@ -74,7 +74,7 @@ Pin diffusion_pin(const Problem& problem, const Rules& rules, const Row& row, co
 }
 
 PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, const Row& row,
-                                  const Template& row_template, Budget& budget, int index) {
+                                  const Template& row_template, Budget& budget, int index, bool crossed_slots) {
     const Primitive& primitive = problem.primitives[index];
     z3::context context;
     Model model(context, budget, "primitive", primitive.name);
@@ -112,7 +112,8 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
     if (problem.max_sites > 0)
         model.add(width <= grid(problem.max_sites * row_template.site_width), "placement: cell edges");
 
-    // Order devices of one row, sharing diffusion where nets and widths agree
+    // Order devices of one row, sharing diffusion where nets agree. Devices of different widths
+    // share across a step in the Activ, which needs the step pitch
     std::vector<z3::expr> shares;
     std::vector<std::vector<z3::expr>> drain_shared(size), source_shared(size);
     std::vector<std::tuple<int, int, z3::expr>> aligned;
@@ -127,6 +128,7 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
                 model.add(z3::implies(!align, position[a] - position[b] >= grid(row.pitch_uncontacted) ||
                                                   position[b] - position[a] >= grid(row.pitch_uncontacted)),
                           "placement: slots");
+                if (!crossed_slots && first.gate != second.gate) model.add(!align, "placement: slots");
                 aligned.push_back({static_cast<int>(a), static_cast<int>(b), align});
                 continue;
             }
@@ -137,12 +139,29 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
                 const Device& right_device = problem.devices[devices[right]];
                 z3::expr share = model.boolean("share:" + left_device.name + ":" + right_device.name);
                 z3::expr in_order = order == 0 ? before : !before;
-                z3::expr pitch = z3::ite(is_bare(right_net[left]), grid(row.pitch_uncontacted), grid(row.pitch_contacted));
-                model.add(z3::implies(share, in_order && right_net[left] == left_net[right] &&
-                                                 position[right] - position[left] == pitch),
+                Length bare_pitch = row.pitch_uncontacted, contacted_pitch = row.pitch_contacted;
+                if (left_device.width != right_device.width) {
+                    bare_pitch = std::max(bare_pitch, row.pitch_step);
+                    contacted_pitch = std::max(contacted_pitch, row.pitch_step);
+                }
+                // A shared column without a contact may also stand at the contacted pitch, so that
+                // its gates can line up with those of the other row
+                z3::expr distance = position[right] - position[left];
+                z3::expr pitch = z3::ite(is_bare(right_net[left]), grid(bare_pitch), grid(contacted_pitch));
+                model.add(z3::implies(share, in_order && right_net[left] == left_net[right] && distance >= pitch &&
+                                                 distance <= grid(std::max(bare_pitch, contacted_pitch))),
                           "placement: diffusion sharing");
-                if (left_device.width != right_device.width) model.add(!share, "placement: diffusion sharing");
-                model.add(z3::implies(in_order && !share, position[right] - position[left] >= grid(row.pitch_break)),
+                // Neighbours in a row either share or stand a break apart; devices with others of
+                // their row between them keep only the distances of the neighbours between
+                z3::expr between = context.bool_val(false);
+                for (std::size_t c = 0; c < size; ++c)
+                    if (c != left && c != right && problem.devices[devices[c]].pmos == left_device.pmos)
+                        between = between || (position[left] < position[c] && position[c] < position[right]);
+                model.add(z3::implies(share, !between), "placement: diffusion sharing");
+                model.add(z3::implies(in_order, position[right] - position[left] >= grid(row.pitch_uncontacted)),
+                          "placement: row spacing");
+                model.add(z3::implies(in_order && !share && !between,
+                                      position[right] - position[left] >= grid(row.pitch_break)),
                           "placement: row spacing");
                 shares.push_back(share);
 
@@ -231,6 +250,35 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
     channel.build(pins, nets, left_edge, right_edge);
     channel.gate_rules(gates);
 
+    // Each gate contact keeps its distance from every diffusion of the primitive, as the cell's
+    // router checks it: the contact Cnt.e and its poly pad Gat.d, measured from the contact's
+    // track to each device's Activ, so a contact close beside a wider neighbour takes a track
+    // clear of that neighbour
+    auto needed_apart = [&](Length vertical, Length rule, Length half) -> Length {
+        if (vertical >= rule) return 0;
+        double across = std::sqrt(static_cast<double>(rule * rule - vertical * vertical));
+        Length reach = static_cast<Length>(std::ceil(across - 1e-9));
+        reach = (reach + rules.grid - 1) / rules.grid * rules.grid;
+        return row.activ_end + half + reach;
+    };
+    for (const GateItem& gate : gates) {
+        for (std::size_t d = 0; d < size; ++d) {
+            const Device& device = problem.devices[devices[d]];
+            Length y0 = device.pmos ? row.pmos_top - device.width : row.nmos_bottom;
+            Length y1 = y0 + device.width;
+            for (int track = row.gate_track_low; track <= row.gate_track_high; ++track) {
+                Length y = row.track_y(track);
+                auto vertical = [&](Length half) { return std::max<Length>({0, y0 - (y + half), (y - half) - y1}); };
+                Length apart = std::max(needed_apart(vertical(rules.contact / 2), rules.contact_poly_to_activ, rules.contact / 2),
+                                        needed_apart(vertical(row.pad / 2), rules.gate_to_activ, row.pad / 2));
+                if (apart == 0) continue;
+                model.add(z3::implies(channel.track_of(gate.pin) == track,
+                                      gate.pad_x - position[d] >= grid(apart) || position[d] - gate.pad_x >= grid(apart)),
+                          "contacts");
+            }
+        }
+    }
+
     // Keep sensitive pairs apart within the primitive
     for (const KeepApart& keep : problem.keep_apart) {
         for (std::size_t one = 0; one < first_gate; ++one) {
@@ -246,15 +294,11 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
         }
     }
 
-    // Find a first layout. The Metal1 routing of the primitive alone only guides its shape toward
-    // one that the cell can reach; where it cannot be had, the primitive is placed without it and
-    // the cell's router does all the work.
-    bool routed_alone = true;
-    if (model.check({}, "first layout") == z3::unsat) {
-        model.disable("routing");
-        routed_alone = false;
-        if (model.check({}, "first layout without its own routing") == z3::unsat) model.unsat("the primitive's layout");
-    }
+    // Prove the least width and the fewest breaks of the placement alone. The Metal1 routing of
+    // the primitive alone only guides its shape toward one that the cell can reach, so it is kept
+    // only where it holds at that width and break count; the cell's router does the real routing.
+    model.disable("routing");
+    if (model.check({}, "first placement") == z3::unsat) model.unsat("the primitive's placement");
 
     // Prove the least width
     std::int64_t low = 0, high = model.value(width);
@@ -287,7 +331,41 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
     }
     model.add(shared >= context.int_val(static_cast<int64_t>(least)), "placement: fewest breaks");
 
-    // Prefer edges where both rows end on one net or on the two supplies, so neighbours can share
+    // Prefer gates of one net in both rows on one straight poly, since a crossed pair of slots
+    // leaves two nets to cross each other in Metal1 over the primitive
+    std::vector<z3::expr> straight;
+    for (auto& [a, b, align] : aligned)
+        if (problem.devices[devices[a]].gate == problem.devices[devices[b]].gate) straight.push_back(align);
+    z3::expr lines = sum_true(context, straight);
+    if (model.check({}, "fewest breaks") != z3::sat) model.unsat("the fewest breaks");
+    std::int64_t most_lines = static_cast<std::int64_t>(straight.size()), least_lines = model.value(lines);
+    while (least_lines < most_lines) {
+        std::int64_t middle = (least_lines + most_lines + 1) / 2;
+        if (model.check({lines >= context.int_val(static_cast<int64_t>(middle))},
+                        "straight gates at least " + std::to_string(middle)) == z3::sat) {
+            least_lines = model.value(lines);
+        } else {
+            most_lines = middle - 1;
+        }
+    }
+    model.add(lines >= context.int_val(static_cast<int64_t>(least_lines)), "placement: straight gates");
+
+    // Prefer edges where both rows end on the two supplies, or on one net that another primitive
+    // holds as a diffusion in both rows, so a neighbour can share the edge
+    std::set<std::string> shared_elsewhere;
+    {
+        std::map<std::pair<int, std::string>, std::set<bool>> rows_of;
+        for (const Device& device : problem.devices)
+            for (const std::string& net : {device.drain, device.source})
+                rows_of[{device.primitive, net}].insert(device.pmos);
+        for (auto& [key, rows] : rows_of)
+            if (key.first != index && rows.size() == 2) shared_elsewhere.insert(key.second);
+    }
+    auto elsewhere = [&](const z3::expr& net) {
+        z3::expr hit = context.bool_val(false);
+        for (const std::string& name : shared_elsewhere) hit = hit || net == net_id[name];
+        return hit;
+    };
     std::vector<z3::expr> matched;
     for (int right = 0; right < 2; ++right) {
         z3::expr found = context.bool_val(false);
@@ -304,7 +382,7 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
                 }
                 z3::expr nmos_net = right ? right_net[a] : left_net[a];
                 z3::expr pmos_net = right ? right_net[b] : left_net[b];
-                z3::expr fits = nmos_net == pmos_net ||
+                z3::expr fits = (nmos_net == pmos_net && elsewhere(nmos_net)) ||
                                 (nmos_net == net_id[problem.ground] && pmos_net == net_id[problem.power]);
                 found = found || (outer && fits);
             }
@@ -317,8 +395,15 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
         if (model.check({edges >= context.int_val(static_cast<int64_t>(goal))},
                         "matched edges at least " + std::to_string(goal)) == z3::sat)
             best = goal;
-    if (model.check({edges >= context.int_val(static_cast<int64_t>(best))}, "final layout") != z3::sat)
-        model.unsat("the final layout");
+    model.add(edges >= context.int_val(static_cast<int64_t>(best)), "placement: matched edges");
+
+    // Take the routing guide where it holds at that width, break count and edges
+    model.enable("routing");
+    bool routed_alone = model.check({}, "routing guide at the least width and breaks") == z3::sat;
+    if (!routed_alone) {
+        model.disable("routing");
+        if (model.check({}, "final placement") != z3::sat) model.unsat("the final placement");
+    }
 
     // Read the solution, shifted so the first gate sits at 0
     PrimitiveSolution solution;
@@ -332,6 +417,9 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
         solution.placed.push_back({devices[d], x, model.truth(flipped[d])});
     }
     solution.width = highest;
+    for (auto& [a, b, align] : aligned)
+        if (problem.devices[devices[a]].gate != problem.devices[devices[b]].gate && model.truth(align))
+            solution.crossed = true;
     ChannelResult routes;
     if (routed_alone) routes = channel.extract();
 
@@ -343,7 +431,7 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
         (problem.devices[placed.device].pmos ? slot.pmos : slot.nmos) = placed.device;
     }
     for (auto& [x, slot] : slots) solution.slots.push_back(slot);
-    std::set<std::tuple<int, Length, std::string>> seen;
+    std::map<std::tuple<int, Length, std::string>, std::size_t> seen;
     for (std::size_t pin = 0; pin < pins.size(); ++pin) {
         if (!model.truth(pins[pin].active)) continue;
         const Device& device = problem.devices[devices[pin_device[pin]]];
@@ -360,8 +448,16 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
         } else {
             found = diffusion_pin(problem, rules, row, row_template, device, pins[pin].net, x);
         }
+        // A shared diffusion column is contacted to fit the narrower of its two devices
         int row_key = found.kind == PinKind::gate ? (found.gate_pmos ? 3 : 2) : device.pmos;
-        if (!seen.insert({row_key, x, found.net}).second) continue;
+        auto key = std::make_tuple(row_key, x, found.net);
+        auto earlier = seen.find(key);
+        if (earlier != seen.end()) {
+            if (found.kind != PinKind::gate && found.width < solution.pins[earlier->second].width)
+                solution.pins[earlier->second] = found;
+            continue;
+        }
+        seen[key] = solution.pins.size();
         solution.pins.push_back(found);
     }
 
@@ -404,7 +500,8 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
     }
     solution.breaks -= static_cast<int>(least);
     if (std::getenv("KNITFLOP_DEBUG")) {
-        std::cerr << "primitive " << primitive.name << " width " << solution.width << "\n";
+        std::cerr << "primitive " << primitive.name << " width " << solution.width << " breaks " << solution.breaks
+                  << " routed alone " << routed_alone << "\n";
         for (const PlacedDevice& placed : solution.placed)
             std::cerr << "  " << problem.devices[placed.device].name << " x " << placed.x << " flipped " << placed.flipped << "\n";
         for (const Pin& pin : solution.pins)
@@ -419,6 +516,7 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
     solution.stats["breaks"] = solution.breaks;
     solution.stats["breaks_proved"] = true;
     solution.stats["routed_alone"] = routed_alone;
+    solution.stats["crossed_slots"] = crossed_slots;
     return solution;
 }
 

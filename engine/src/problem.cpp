@@ -174,6 +174,16 @@ Row derive_row(const Rules& rules, const Template& t, const Problem& problem) {
     row.pad = rules.contact + 2 * rules.poly_enclosure;
     row.pitch_uncontacted = std::max(2 * half_gate + rules.gate_space, row.pad / 2 + rules.gate_space + half_gate);
     row.pitch_break = 2 * row.activ_end + rules.activ_space;
+
+    // Where a shared diffusion steps from one width to another, the wider side's Activ extends
+    // Act.c past its gate and then steps down, and the narrower gate's poly keeps Gat.d from that
+    // step, since its end cap runs beside the wider Activ
+    row.pitch_step = 2 * half_gate + rules.activ_extension + rules.gate_to_activ;
+
+    // A narrower gate between two wider ones leaves a notch in the Activ as wide as its gate and
+    // twice Gat.d, at the least
+    if (2 * half_gate + 2 * rules.gate_to_activ < rules.activ_space)
+        fail(bad_input, "rule table: a diffusion step beside a narrower gate would leave a notch below Act.b");
     row.pad_clear_x = row.pad + rules.gate_space;
 
     // Metal1 widths and keep-outs

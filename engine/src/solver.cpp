@@ -96,6 +96,11 @@ z3::check_result Model::check(const std::vector<z3::expr>& bounds, const std::st
     if (result == z3::unsat) {
         z3::expr_vector core = solver_.unsat_core();
         for (unsigned index = 0; index < core.size(); ++index) last_core_.push_back(core[index].to_string());
+        if (std::getenv("KNITFLOP_DEBUG")) {
+            std::cerr << "      core:";
+            for (const std::string& literal : last_core_) std::cerr << " " << literal;
+            std::cerr << "\n";
+        }
     }
     if (result == z3::unknown) {
         std::string reason = solver_.reason_unknown();

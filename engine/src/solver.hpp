@@ -2,6 +2,7 @@
 
 #pragma once
 
+#include <algorithm>
 #include <chrono>
 #include <string>
 #include <vector>
@@ -34,6 +35,11 @@ class Model {
 
     // Leave every group whose name starts with this prefix out of later checks
     void disable(const std::string& prefix) { disabled_.push_back(prefix); }
+
+    // Take the groups of a disabled prefix into later checks again
+    void enable(const std::string& prefix) {
+        disabled_.erase(std::remove(disabled_.begin(), disabled_.end(), prefix), disabled_.end());
+    }
 
     // Check under the budget; bounds are extra facts for this check only
     z3::check_result check(const std::vector<z3::expr>& bounds, const std::string& purpose);
