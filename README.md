@@ -69,9 +69,15 @@ The engine reads a cell problem (its primitives and their devices, ports, keep-a
 
 | Level | Solves | With |
 |---|---|---|
-| primitive | order, orientation and slot of each device, diffusion sharing, gate positions, keep-apart pairs inside the primitive | z3, least width then fewest diffusion breaks, both proved |
+| primitive | order, orientation and slot of each device, diffusion sharing, gate positions, keep-apart pairs inside the primitive | z3, least width then fewest diffusion breaks, both proved for the placement alone, then the most gates of one net on a straight poly and the most edges a neighbour can share |
 | cell | order and flip of the primitives, sharing across their edges, keep-apart pairs between them | exact dynamic programming over the set of primitives placed so far, lightest crowded junction, then least width, then fewest breaks |
 | routing | gate contact places and tracks with z3, then every wire on a grid of Metal1 tracks and columns and Metal2 above them | negotiated congestion for a counted number of rounds, opening a site at the break nearest to each shape left in conflict, then closing sites again for a counted number of tries |
+
+The primitive level also solves the primitive's own Metal1 routing, but only as a guide. It keeps that guide where it holds at the proved width and break count, and otherwise places the primitive without it, since the cell's router does the real routing.
+
+Devices of different widths share a diffusion, as the kit's cells do. The wider device's Activ runs Act.c past its gate and then steps down to the narrower width, so that the narrower gate's poly end cap keeps Gat.d from the step. The shared column's contacts fit the narrower device. Two gates that share across a step stand at least one gate length, Act.c and Gat.d apart (0.43 um). The contacted pitch of 0.51 um already holds that, so only a shared column without a contact widens. A narrower gate between two wider ones leaves a notch one gate length and two Gat.d wide, which the engine checks against Act.b when it reads the rule table.
+
+Gates of different nets in the two rows may share a slot. Each then has its own poly, and its contact stands two tracks from the other's. When the cell's router cannot route such a cell, the engine solves each primitive that holds a crossed slot again without one and routes the cell once more.
 
 Every z3 solve runs under one resource limit (rlimit, a count) and a fixed seed, so a run is repeatable. The engine prints the statistics of every solve, and the solution JSON keeps them in full.
 
