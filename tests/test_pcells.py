@@ -180,3 +180,38 @@ def test_recipe_for_another_cell_fails(tmp_path):
 def test_empty_recipe_path_fails():
     with pytest.raises(recipe.RecipeError, match="no recipe given"):
         recipe.load("")
+
+
+def test_width_step_is_drc_clean(tmp_path):
+    # A NAND of two widths in each row and a narrower inverter that shares its supply column: the
+    # Activ steps inside the NAND and at the junction, and the kit's FEOL rules hold at every step
+    import os
+    import subprocess
+    import xml.etree.ElementTree as ElementTree
+
+    from knitflop import draw
+
+    with open(REPOSITORY / "tests" / "cases" / "engine" / "width_step.json") as stream:
+        document = json.load(stream)
+    solution = engine.solve(document)
+    breaks = {entry["name"]: entry["breaks"] for entry in solution["statistics"]["primitive"]}
+    print("breaks per primitive %s, cell %d" % (breaks, solution["statistics"]["cell"]["breaks"]))
+    assert solution["statistics"]["cell"]["breaks"] == 0
+
+    # Draw the solution and run the kit's deck on its FEOL layers
+    layout = fresh_layout()
+    cell = layout.create_cell(document["cell"])
+    draw.draw(layout, cell, solution)
+    gds = tmp_path / (document["cell"] + ".gds")
+    layout.write(str(gds))
+    deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    run = subprocess.run([sys.executable, str(deck), "--path=%s" % gds, "--run_dir=%s" % (tmp_path / "drc"),
+                          "--topcell=%s" % document["cell"], "--no_density", "--no_beol"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    found = []
+    for report in (tmp_path / "drc").glob("*.lyrdb"):
+        for item in ElementTree.parse(report).getroot().iter("item"):
+            found.append(item.find("category").text.strip("'"))
+    print("DRC markers: %s" % found)
+    assert not found
