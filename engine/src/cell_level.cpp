@@ -309,10 +309,33 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
             pins.push_back(local_pins[pin]);
             pins.back().x = placed_x(owner[pin], local_pins[pin].x);
         }
+
+        // Keep one pin of each diffusion column shared at a junction, the narrower one, since its
+        // contacts and strap are the ones drawn
+        std::map<std::tuple<bool, Length, std::string>, std::size_t> column_pin;
+        std::vector<bool> drop(pins.size(), false);
+        for (std::size_t pin = 0; pin < pins.size(); ++pin) {
+            if (pins[pin].kind == PinKind::gate) continue;
+            auto key = std::make_tuple(pins[pin].pmos, pins[pin].x, pins[pin].net);
+            auto found = column_pin.find(key);
+            if (found == column_pin.end()) {
+                column_pin[key] = pin;
+            } else if (pins[pin].width < pins[found->second].width) {
+                drop[found->second] = true;
+                found->second = pin;
+            } else {
+                drop[pin] = true;
+            }
+        }
+        std::vector<Pin> kept;
+        for (std::size_t pin = 0; pin < pins.size(); ++pin)
+            if (!drop[pin]) kept.push_back(pins[pin]);
+        pins = kept;
         GridRoute route;
         try {
             route = route_grid(problem, rules, row, row_template, budget, pins, diffusion, width,
-                               problem.cell + " " + label, &crowded);
+                               problem.cell + " " + label + " at " + std::to_string(high + opened_sites()) + " sites",
+                               &crowded);
         } catch (const EngineError& error) {
             if (error.code != unsatisfiable) throw;
             std::cout << "  routing  " << problem.cell << ": " << error.what() << "\n";

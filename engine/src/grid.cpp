@@ -164,7 +164,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
     }
     int site_count = static_cast<int>(site_x.size()), m2_count = static_cast<int>(m2_y.size());
     std::vector<std::vector<int>> m2node(site_count, std::vector<int>(m2_count, -1));
-    std::vector<std::vector<int>> m2horizontal = m2node, m2vertical = m2node, m2cap = m2node;
+    std::vector<std::vector<int>> m2horizontal = m2node, m2vertical = m2node, m2cap = m2node, m2upright = m2node;
     std::vector<std::vector<int>> via(site_count, std::vector<int>(track_count, -1));
     for (int k = 0; k < site_count; ++k) {
         for (int u = 0; u < m2_count; ++u) {
@@ -176,6 +176,15 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             wide.layer = metal2;
             wide.allowed = element.allowed;
             m2cap[k][u] = add(wide);
+
+            // Add an upright landing too: Metal2 may hold its Via1 endcaps above and below
+            // instead, which leaves room for another net's landing one site away
+            if (m2_y[u] - cap2 >= rules.metal2_space / 2 && m2_y[u] + cap2 <= row_template.height - rules.metal2_space / 2) {
+                Element upright{Kind::cap, k, u, -1, {site_x[k] - half2, m2_y[u] - cap2, site_x[k] + half2, m2_y[u] + cap2}};
+                upright.layer = metal2;
+                upright.allowed = element.allowed;
+                m2upright[k][u] = add(upright);
+            }
             if (k + 1 < site_count) {
                 Element wire{Kind::horizontal, k, u, -1, {site_x[k], m2_y[u] - half2, site_x[k + 1], m2_y[u] + half2}};
                 wire.layer = metal2;
@@ -198,6 +207,25 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             cut_element.layer = cut;
             cut_element.allowed = allowed_at(cut_element.box);
             via[k][t] = add(cut_element);
+        }
+    }
+
+    // Add an upright Metal1 landing at each via column, as for Metal2, where it keeps its space
+    // from the rails
+    std::vector<std::vector<int>> upright1(column_count, std::vector<int>(track_count, -1));
+    {
+        Length rail_space = std::max(rules.metal1_space, rules.metal1_wide_space);
+        Length side = rules.via1 / 2 + rules.via1_enclosure;
+        for (int k = 0; k < site_count; ++k) {
+            int c = site_column[k];
+            for (int t = 0; t < track_count; ++t) {
+                if (via[k][t] < 0 || upright1[c][t] >= 0) continue;
+                Length x = xs[c], y = row.track_y(tracks_low + t);
+                if (y - cap < row_template.vss_rail_y1 + rail_space || y + cap > row_template.vdd_rail_y0 - rail_space) continue;
+                Element upright{Kind::cap, c, t, -1, {x - std::max(side, half), y - cap, x + std::max(side, half), y + cap}};
+                upright.allowed = elements[node[c][t]].allowed;
+                upright1[c][t] = add(upright);
+            }
         }
     }
 
@@ -254,13 +282,15 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
 
     // Classify every pair of shapes closer than the space rule
     //   touching: they merge, so one net may own both
-    //   bridged: one net may own both once the horizontal wires between them on one track are filled
+    //   bridged: one net may own both once the horizontal wires between them on one track are
+    //   filled, or for Metal2 shapes of one column, the vertical wire between two levels
     //   hard: never both used, whatever their nets
     enum class Near { touching, bridged, hard };
     struct Neighbour {
         int other;
         Near kind;
         int band, from, to, layer;
+        bool upright = false;  // joined by the vertical Metal2 wire from level band to the next
     };
     std::vector<std::vector<Neighbour>> near(elements.size());
     auto columns_of = [&](const Element& element) {
@@ -330,6 +360,26 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                     if (middle >= 0) {
                         link_one = {order[j], Near::bridged, middle, one.column, one.column, one.layer};
                         link_two = {order[i], Near::bridged, middle, one.column, one.column, one.layer};
+                    }
+                }
+
+                // Shapes of one column, one above the other between two tracks or levels: the
+                // column's vertical wire joins them
+                if (link_one.kind == Near::hard) {
+                    auto [first_low, first_high] = columns_of(one);
+                    auto [second_low, second_high] = columns_of(two);
+                    int shared = -1;
+                    for (int c : {first_low, first_high})
+                        if (c == second_low || c == second_high) shared = c;
+                    Length gap_low = std::min(one.box[3], two.box[3]), gap_high = std::max(one.box[1], two.box[1]);
+                    int level = -1;
+                    int levels = one.layer == metal2 ? m2_count : track_count;
+                    auto height = [&](int u) { return one.layer == metal2 ? m2_y[u] : row.track_y(tracks_low + u); };
+                    for (int u = 0; u + 1 < levels; ++u)
+                        if (gap_low < gap_high && height(u) <= gap_low && gap_high <= height(u + 1)) level = u;
+                    if (shared >= 0 && level >= 0) {
+                        link_one = {order[j], Near::bridged, level, shared, shared, one.layer, true};
+                        link_two = {order[i], Near::bridged, level, shared, shared, one.layer, true};
                     }
                 }
             }
@@ -629,6 +679,38 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         double moved = index == preferred[gate] ? 0.0 : 300.0;
         return cost + moved + (400.0 + remembered) * (1.0 + pressure * clashes) - 400.0;
     };
+    // In a repair, a net takes only shapes that no other net uses or nears and that no pin's access
+    // area holds
+    bool strict = false;
+    auto may_use = [&](int e, int net) {
+        if (!usable(e, net)) return false;
+        if (!strict) return true;
+        if (kept_clear[e] > 0) return false;
+        for (int user : users[e]) if (user != net) return false;
+        for (const Neighbour& neighbour : near[e])
+            for (int user : users[neighbour.other])
+                if (user != net || neighbour.kind == Near::hard) return false;
+        return true;
+    };
+
+    // Tell whether a contact choice keeps the poly rules with every contact chosen so far. A gate
+    // takes only such choices while it has any, since a poly clash is a fault no wire can mend.
+    auto clash_free = [&](int gate, int index) {
+        auto found = poly_clash.find({gate, index});
+        if (found == poly_clash.end()) return true;
+        for (auto [other_gate, other_choice] : found->second)
+            if (chosen[other_gate] == other_choice) return false;
+        return true;
+    };
+    auto open_choices = [&](int gate, int net) {
+        std::vector<int> open, clear;
+        for (std::size_t i = 0; i < gates[gate].choices.size(); ++i) {
+            if (!may_use(gates[gate].choices[i].node, net) || !may_use(gates[gate].choices[i].cap, net)) continue;
+            open.push_back(static_cast<int>(i));
+            if (clash_free(gate, static_cast<int>(i))) clear.push_back(static_cast<int>(i));
+        }
+        return clear.empty() && !strict ? open : clear;
+    };
     auto occupy = [&](int net, int e) {
         if (std::find(users[e].begin(), users[e].end(), net) == users[e].end()) {
             users[e].push_back(net);
@@ -668,6 +750,12 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
     auto shapes_between = [&](const Neighbour& neighbour) {
         std::vector<int> shapes;
         bool lower = neighbour.layer == metal1;
+        if (neighbour.upright) {
+            shapes.push_back(lower ? vertical[neighbour.from][neighbour.band] : m2vertical[neighbour.from][neighbour.band]);
+            shapes.push_back(lower ? node[neighbour.from][neighbour.band] : m2node[neighbour.from][neighbour.band]);
+            shapes.push_back(lower ? node[neighbour.from][neighbour.band + 1] : m2node[neighbour.from][neighbour.band + 1]);
+            return shapes;
+        }
         if (neighbour.from == neighbour.to)
             shapes.push_back(lower ? node[neighbour.from][neighbour.band] : m2node[neighbour.from][neighbour.band]);
         for (int c = neighbour.from; c < neighbour.to; ++c) {
@@ -676,6 +764,130 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             shapes.push_back(lower ? node[c + 1][neighbour.band] : m2node[c + 1][neighbour.band]);
         }
         return shapes;
+    };
+
+    // Grow a net's Metal1 and Metal2 pieces below the least area, one wire and node at a time
+    // from a node of the piece. Inside the negotiation the cheapest growth is taken whatever its
+    // users, so that other nets are priced out of the room a small piece needs; at the end only
+    // free shapes are taken. Returns the places of the pieces that could not grow.
+    auto union_area = [](const std::vector<Box>& boxes) {
+        std::vector<Length> xs_cut, ys_cut;
+        for (const Box& box : boxes) { xs_cut.push_back(box[0]); xs_cut.push_back(box[2]); ys_cut.push_back(box[1]); ys_cut.push_back(box[3]); }
+        std::sort(xs_cut.begin(), xs_cut.end());
+        std::sort(ys_cut.begin(), ys_cut.end());
+        double area = 0;
+        for (std::size_t i = 0; i + 1 < xs_cut.size(); ++i)
+            for (std::size_t j = 0; j + 1 < ys_cut.size(); ++j) {
+                Length x = (xs_cut[i] + xs_cut[i + 1]) / 2, y = (ys_cut[j] + ys_cut[j + 1]) / 2;
+                if (xs_cut[i + 1] == xs_cut[i] || ys_cut[j + 1] == ys_cut[j]) continue;
+                for (const Box& box : boxes)
+                    if (x > box[0] && x < box[2] && y > box[1] && y < box[3]) {
+                        area += static_cast<double>(xs_cut[i + 1] - xs_cut[i]) * static_cast<double>(ys_cut[j + 1] - ys_cut[j]);
+                        break;
+                    }
+            }
+        return area;
+    };
+    auto free_for = [&](int e, int net) {
+        if (!usable(e, net)) return false;
+        for (int user : users[e]) if (user != net) return false;
+        for (const Neighbour& neighbour : near[e])
+            for (int user : users[neighbour.other])
+                if (user != net || neighbour.kind == Near::hard) return false;
+        return true;
+    };
+    std::vector<std::vector<int>> fixed_of(names.size());
+    for (std::size_t e = 0; e < elements.size(); ++e)
+        if (elements[e].kind == Kind::base && elements[e].fixed > 0) fixed_of[elements[e].fixed].push_back(static_cast<int>(e));
+    std::vector<int> piece_of(elements.size(), -1);
+    int grown = 0, grown_in_rounds = 0;
+    std::function<std::vector<Length>(int, bool)> grow_pieces = [&](int net, bool priced) {
+        std::vector<Length> small;
+        for (int layer : {static_cast<int>(metal1), static_cast<int>(metal2)}) {
+            // Split the net's metal of the layer into touching pieces
+            std::vector<int> metal;
+            for (int e : owned[net]) if (elements[e].layer == layer) metal.push_back(e);
+            if (layer == metal1) metal.insert(metal.end(), fixed_of[net].begin(), fixed_of[net].end());
+            auto in_metal = [&](int e) { return owns[net][e] != 0 || (elements[e].kind == Kind::base && elements[e].fixed == net); };
+            double least_area = layer == metal1 ? rules.metal1_area : rules.metal2_area;
+            std::vector<std::vector<int>> pieces;
+            for (int start : metal) {
+                if (piece_of[start] >= 0) continue;
+                int index = static_cast<int>(pieces.size());
+                pieces.push_back({start});
+                std::vector<int> stack = {start};
+                piece_of[start] = index;
+                while (!stack.empty()) {
+                    int e = stack.back();
+                    stack.pop_back();
+                    for (const Neighbour& neighbour : near[e])
+                        if (neighbour.kind == Near::touching && piece_of[neighbour.other] < 0 &&
+                            elements[neighbour.other].layer == layer && in_metal(neighbour.other)) {
+                            piece_of[neighbour.other] = index;
+                            pieces.back().push_back(neighbour.other);
+                            stack.push_back(neighbour.other);
+                        }
+                }
+            }
+            for (int e : metal) piece_of[e] = -1;
+            for (std::vector<int>& members : pieces) {
+                for (int attempt = 0; attempt < 8; ++attempt) {
+                    std::vector<Box> boxes;
+                    for (int e : members) boxes.push_back(elements[e].box);
+                    if (union_area(boxes) >= least_area) break;
+
+                    // List the growths from each node: along its track, else up or down its column
+                    double best = 1e300;
+                    int best_wire = -1, best_far = -1;
+                    for (int e : members) {
+                        if (elements[e].kind != Kind::node) continue;
+                        int c = elements[e].column, t = elements[e].track;
+                        int count_here = layer == metal1 ? column_count : site_count;
+                        int tracks_here = layer == metal1 ? track_count : m2_count;
+                        std::vector<std::pair<int, int>> growths;
+                        for (int side : {1, -1}) {
+                            int next = c + side;
+                            if (next < 0 || next >= count_here) continue;
+                            growths.push_back({wire_at(layer, side > 0 ? c : next, t), layer == metal1 ? node[next][t] : m2node[next][t]});
+                        }
+                        for (int side : {1, -1}) {
+                            int next = t + side;
+                            if (next < 0 || next >= tracks_here) continue;
+                            int lower = std::min(t, next);
+                            growths.push_back({layer == metal1 ? vertical[c][lower] : m2vertical[c][lower],
+                                               layer == metal1 ? node[c][next] : m2node[c][next]});
+                        }
+                        for (auto [wire, far] : growths) {
+                            if (wire < 0 || owns[net][far]) continue;
+                            if (priced) {
+                                if (!usable(wire, net) || !usable(far, net)) continue;
+                                double cost = price(wire, net) + price(far, net);
+                                if (cost < best) { best = cost; best_wire = wire; best_far = far; }
+                            } else if (best_wire < 0 && free_for(wire, net) && free_for(far, net)) {
+                                best_wire = wire;
+                                best_far = far;
+                            }
+                        }
+                    }
+                    if (best_wire < 0) {
+                        if (!priced && std::getenv("KNITFLOP_DEBUG")) {
+                            std::cerr << "small piece of " << names[net] << " on layer " << layer << ":";
+                            for (int e : members) std::cerr << " [" << static_cast<int>(elements[e].kind) << " " << elements[e].box[0] << "," << elements[e].box[1] << "]";
+                            std::cerr << "\n";
+                        }
+                        small.push_back((elements[members.front()].box[0] + elements[members.front()].box[2]) / 2);
+                        break;
+                    }
+                    occupy(net, best_wire);
+                    occupy(net, best_far);
+                    members.push_back(best_wire);
+                    members.push_back(best_far);
+                    if (priced) ++grown_in_rounds;
+                    else ++grown;
+                }
+            }
+        }
+        return small;
     };
 
     // Grow one net's tree: from its run or first terminal, join the nearest terminal each time
@@ -698,6 +910,12 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             int pick = -1;
             Length centre = (reach[net].first + reach[net].second) / 2;
             for (std::size_t r = 0; r < plan.runs.size(); ++r) {
+                if (strict) {
+                    bool clear = true;
+                    for (int e : plan.runs[r]) clear = clear && may_use(e, net);
+                    for (int e : plan.keep[r]) clear = clear && users[e].empty();
+                    if (!clear) continue;
+                }
                 double cost = 0;
                 for (int e : plan.runs[r]) cost += price(e, net);
                 for (int e : plan.keep[r])
@@ -706,6 +924,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                 cost += 0.5 * static_cast<double>(std::abs(middle - centre));
                 if (cost < best) { best = cost; pick = static_cast<int>(r); }
             }
+            if (pick < 0) return false;
             run_of[net] = pick;
             for (int e : plan.keep[pick]) ++kept_clear[e];
             for (int e : plan.runs[pick]) add_tree(e);
@@ -721,22 +940,20 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             if (pending_nodes.empty() && pending_gates.empty()) break;
             std::vector<double> cost(elements.size(), 1e300);
             std::vector<int> from(elements.size(), -1);
+            std::vector<int> landing_of(elements.size(), -1), landing1_of(elements.size(), -1);  // landings of each via reached
             using Entry = std::pair<double, int>;
             std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> queue;
             std::map<int, std::pair<int, int>> target;  // node -> (gate or -1, choice)
             for (int n : pending_nodes) target[n] = {-1, -1};
             for (int g : pending_gates)
-                for (std::size_t i = 0; i < gates[g].choices.size(); ++i)
-                    if (usable(gates[g].choices[i].node, net) && usable(gates[g].choices[i].cap, net))
-                        target.emplace(gates[g].choices[i].node, std::make_pair(g, static_cast<int>(i)));
+                for (int i : open_choices(g, net)) target.emplace(gates[g].choices[i].node, std::make_pair(g, i));
 
             // A gate-only net starts from any contact of its first gate
             if (tree.empty()) {
                 int g = pending_gates.front();
-                for (std::size_t i = 0; i < gates[g].choices.size(); ++i) {
+                for (int i : open_choices(g, net)) {
                     int n = gates[g].choices[i].node;
-                    if (!usable(n, net) || !usable(gates[g].choices[i].cap, net)) continue;
-                    double start = choice_price(g, static_cast<int>(i), net) + price(n, net);
+                    double start = choice_price(g, i, net) + price(n, net);
                     if (start < cost[n]) { cost[n] = start; queue.push({start, n}); }
                 }
                 pending_gates.erase(pending_gates.begin());
@@ -757,18 +974,34 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                     if (finish < reached_cost) { reached_cost = finish; reached = e; }
                 }
                 for (int other : elements[e].neighbours) {
-                    if (!usable(other, net)) continue;
+                    if (!may_use(other, net)) continue;
                     int landing = -1, landing2 = -1;
-                    if (elements[other].kind == Kind::via) {
-                        landing = caps[site_column[elements[other].column]][elements[other].track];
-                        landing2 = m2cap[elements[other].column][elements[other].upper];
-                        if (!usable(landing, net) || !usable(landing2, net)) continue;
-                    }
                     double step = price(other, net);
-                    if (landing >= 0) step += price(landing, net) + price(landing2, net);
+                    if (elements[other].kind == Kind::via) {
+                        // Take the cheaper of the flat and the upright landing on each layer
+                        int c = site_column[elements[other].column], t = elements[other].track;
+                        double best_lower = 1e300;
+                        for (int option : {caps[c][t], upright1[c][t]}) {
+                            if (option < 0 || !may_use(option, net)) continue;
+                            double option_price = price(option, net);
+                            if (option_price < best_lower) { best_lower = option_price; landing = option; }
+                        }
+                        if (landing < 0) continue;
+                        double best_landing = 1e300;
+                        for (int option : {m2cap[elements[other].column][elements[other].upper],
+                                           m2upright[elements[other].column][elements[other].upper]}) {
+                            if (option < 0 || !may_use(option, net)) continue;
+                            double option_price = price(option, net);
+                            if (option_price < best_landing) { best_landing = option_price; landing2 = option; }
+                        }
+                        if (landing2 < 0) continue;
+                        step += best_lower + best_landing;
+                    }
                     if (distance_so_far + step < cost[other]) {
                         cost[other] = distance_so_far + step;
                         from[other] = e;
+                        landing_of[other] = landing2;
+                        landing1_of[other] = landing;
                         queue.push({cost[other], other});
                     }
                 }
@@ -795,8 +1028,8 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             for (int e = reached; e >= 0 && !in_tree[e]; e = from[e]) {
                 add_tree(e);
                 if (elements[e].kind == Kind::via) {
-                    add_tree(caps[site_column[elements[e].column]][elements[e].track]);
-                    add_tree(m2cap[elements[e].column][elements[e].upper]);
+                    add_tree(landing1_of[e]);
+                    add_tree(landing_of[e]);
                 }
                 if (from[e] < 0) {
                     // The start of a gate-only net: find which contact it was
@@ -837,6 +1070,9 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                 }
             }
         }
+
+        // Grow small pieces at a price, or in a repair on free shapes only
+        grow_pieces(net, !strict);
         return true;
     };
 
@@ -928,125 +1164,67 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         }
         pressure *= 1.3;
     }
-    // Grow Metal1 pieces below the least area along their track
-    auto union_area = [](const std::vector<Box>& boxes) {
-        std::vector<Length> xs_cut, ys_cut;
-        for (const Box& box : boxes) { xs_cut.push_back(box[0]); xs_cut.push_back(box[2]); ys_cut.push_back(box[1]); ys_cut.push_back(box[3]); }
-        std::sort(xs_cut.begin(), xs_cut.end());
-        std::sort(ys_cut.begin(), ys_cut.end());
-        double area = 0;
-        for (std::size_t i = 0; i + 1 < xs_cut.size(); ++i)
-            for (std::size_t j = 0; j + 1 < ys_cut.size(); ++j) {
-                Length x = (xs_cut[i] + xs_cut[i + 1]) / 2, y = (ys_cut[j] + ys_cut[j + 1]) / 2;
-                if (xs_cut[i + 1] == xs_cut[i] || ys_cut[j + 1] == ys_cut[j]) continue;
-                for (const Box& box : boxes)
-                    if (x > box[0] && x < box[2] && y > box[1] && y < box[3]) {
-                        area += static_cast<double>(xs_cut[i + 1] - xs_cut[i]) * static_cast<double>(ys_cut[j + 1] - ys_cut[j]);
-                        break;
-                    }
+    // Repair a few conflicts left by the negotiation: route each net in conflict again on free
+    // shapes only, keeping its old routing where no such route exists, for a counted number of
+    // passes
+    auto conflicts_now = [&](std::vector<char>& net_bad) {
+        int count = 0;
+        net_bad.assign(names.size(), 0);
+        for (std::size_t e = 0; e < elements.size(); ++e) {
+            if (users[e].empty() || !in_conflict(static_cast<int>(e))) continue;
+            ++count;
+            for (int user : users[e]) net_bad[user] = 1;
+        }
+        for (std::size_t g = 0; g < gates.size(); ++g) {
+            auto found = poly_clash.find({static_cast<int>(g), chosen[g]});
+            if (found == poly_clash.end()) continue;
+            for (auto [other_gate, other_choice] : found->second)
+                if (chosen[other_gate] == other_choice) {
+                    ++count;
+                    net_bad[gates[g].net] = 1;
+                }
+        }
+        return count;
+    };
+    const int repair_passes = 4, repair_limit = 40;
+    int repaired = 0, repair_pass = 0;
+    if (overused > 0 && overused <= repair_limit) {
+        std::vector<char> net_bad;
+        for (repair_pass = 0; repair_pass < repair_passes && conflicts_now(net_bad) > 0; ++repair_pass) {
+            for (int net : net_order) {
+                if (!net_bad[net]) continue;
+                std::vector<int> old_owned = owned[net];
+                std::vector<int> old_chosen;
+                for (int g : plans[net].gate_list) old_chosen.push_back(chosen[g]);
+                int old_run = run_of[net];
+                release(net);
+                strict = true;
+                bool done = route_net(net);
+                strict = false;
+                if (done) {
+                    ++repaired;
+                    continue;
+                }
+                release(net);
+                for (int e : old_owned) occupy(net, e);
+                for (std::size_t g = 0; g < plans[net].gate_list.size(); ++g) chosen[plans[net].gate_list[g]] = old_chosen[g];
+                run_of[net] = old_run;
+                if (old_run >= 0)
+                    for (int e : plans[net].keep[old_run]) ++kept_clear[e];
             }
-        return area;
-    };
-    auto free_for = [&](int e, int net) {
-        if (!usable(e, net)) return false;
-        for (int user : users[e]) if (user != net) return false;
-        for (const Neighbour& neighbour : near[e])
-            for (int user : users[neighbour.other])
-                if (user != net || neighbour.kind == Near::hard) return false;
-        return true;
-    };
-    int grown = 0;
+        }
+        overused = conflicts_now(net_bad);
+        if (std::getenv("KNITFLOP_DEBUG"))
+            std::cerr << "repair: " << repaired << " nets routed again in " << repair_pass << " passes, " << overused
+                      << " conflicts left\n";
+    }
+
     std::vector<Length> small_places;
     if (overused == 0) {
         for (int net = 1; net <= signals; ++net) {
-            // Split the net's metal of each layer into touching pieces
-          for (int layer : {static_cast<int>(metal1), static_cast<int>(metal2)}) {
-            std::vector<int> metal;
-            for (int e : owned[net]) if (elements[e].layer == layer) metal.push_back(e);
-            if (layer == metal1)
-                for (std::size_t e = 0; e < elements.size(); ++e)
-                    if (elements[e].kind == Kind::base && elements[e].fixed == net) metal.push_back(static_cast<int>(e));
-            double least_area = layer == metal1 ? rules.metal1_area : rules.metal2_area;
-            std::map<int, int> piece;
-            int pieces = 0;
-            for (int start : metal) {
-                if (piece.count(start)) continue;
-                std::vector<int> stack = {start};
-                piece[start] = pieces;
-                while (!stack.empty()) {
-                    int e = stack.back();
-                    stack.pop_back();
-                    for (const Neighbour& neighbour : near[e])
-                        if (neighbour.kind == Near::touching && !piece.count(neighbour.other) &&
-                            std::find(metal.begin(), metal.end(), neighbour.other) != metal.end()) {
-                            piece[neighbour.other] = pieces;
-                            stack.push_back(neighbour.other);
-                        }
-                }
-                ++pieces;
-            }
-            for (int p = 0; p < pieces; ++p) {
-                std::vector<int> members;
-                for (auto [e, which] : piece) if (which == p) members.push_back(e);
-                for (int attempt = 0; attempt < 8; ++attempt) {
-                    std::vector<Box> boxes;
-                    for (int e : members) boxes.push_back(elements[e].box);
-                    if (union_area(boxes) >= least_area) break;
-
-                    // Extend along a track from a node of the piece, one wire at a time
-                    bool extended = false;
-                    for (int e : members) {
-                        if (extended || elements[e].kind != Kind::node) continue;
-                        int c = elements[e].column, t = elements[e].track;
-                        int count_here = layer == metal1 ? column_count : site_count;
-                        for (int side : {1, -1}) {
-                            int next = c + side;
-                            if (extended || next < 0 || next >= count_here) continue;
-                            int wire = wire_at(layer, side > 0 ? c : next, t);
-                            int far = layer == metal1 ? node[next][t] : m2node[next][t];
-                            if (std::find(members.begin(), members.end(), far) != members.end()) continue;
-                            if (free_for(wire, net) && free_for(far, net)) {
-                                occupy(net, wire);
-                                occupy(net, far);
-                                members.push_back(wire);
-                                members.push_back(far);
-                                extended = true;
-                                ++grown;
-                            }
-                        }
-
-                        // Else grow up or down the column
-                        int tracks_here = layer == metal1 ? track_count : m2_count;
-                        for (int side : {1, -1}) {
-                            int next = t + side;
-                            if (extended || next < 0 || next >= tracks_here) continue;
-                            int lower = std::min(t, next);
-                            int wire = layer == metal1 ? vertical[c][lower] : m2vertical[c][lower];
-                            int far = layer == metal1 ? node[c][next] : m2node[c][next];
-                            if (wire < 0 || std::find(members.begin(), members.end(), far) != members.end()) continue;
-                            if (free_for(wire, net) && free_for(far, net)) {
-                                occupy(net, wire);
-                                occupy(net, far);
-                                members.push_back(wire);
-                                members.push_back(far);
-                                extended = true;
-                                ++grown;
-                            }
-                        }
-                    }
-                    if (!extended) {
-                        if (std::getenv("KNITFLOP_DEBUG")) {
-                            std::cerr << "small piece of " << names[net] << " on layer " << layer << ":";
-                            for (int e : members) std::cerr << " [" << static_cast<int>(elements[e].kind) << " " << elements[e].box[0] << "," << elements[e].box[1] << "]";
-                            std::cerr << "\n";
-                        }
-                        ++overused;
-                        small_places.push_back((elements[members.front()].box[0] + elements[members.front()].box[2]) / 2);
-                        break;
-                    }
-                }
-            }
-          }
+            std::vector<Length> small = grow_pieces(net, false);
+            overused += static_cast<int>(small.size());
+            small_places.insert(small_places.end(), small.begin(), small.end());
         }
 
         // Join grown metal to a piece of its own net that it now nears: a gap below the space
@@ -1055,7 +1233,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             std::vector<int> current = owned[net];
             for (int e : current) {
                 for (const Neighbour& neighbour : near[e]) {
-                    if (neighbour.from == neighbour.to || !bridges_own(neighbour, net)) continue;
+                    if ((neighbour.from == neighbour.to && !neighbour.upright) || !bridges_own(neighbour, net)) continue;
                     for (int between : shapes_between(neighbour)) {
                         if (owns[net][between]) continue;
                         if (!free_for(between, net)) {
@@ -1178,7 +1356,9 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                    {"near_pairs", pairs}, {"rounds", iteration}, {"vias", route.jumpers},
                    {"metal2_shapes", route.metal2.size()}, {"pin_access_points", access_points},
                    {"free_metal2_tracks", free_tracks},
-                   {"metal_elements", route.elements}, {"grown", grown}, {"seconds", seconds},
+                   {"metal_elements", route.elements}, {"grown", grown}, {"grown_in_rounds", grown_in_rounds},
+                   {"repaired_nets", repaired}, {"repair_passes", repair_pass},
+                   {"seconds", seconds},
                    {"variables", contact_stats.value("variables", 0)}, {"assertions", contact_stats.value("assertions", 0)},
                    {"rlimit_used", contact_stats.value("rlimit_used", std::uint64_t{0})},
                    {"checks", contact_stats.value("checks", json::array())}, {"contacts", contact_stats}};
