@@ -679,20 +679,6 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         double moved = index == preferred[gate] ? 0.0 : 300.0;
         return cost + moved + (400.0 + remembered) * (1.0 + pressure * clashes) - 400.0;
     };
-    // In a repair, a net takes only shapes that no other net uses or nears and that no pin's access
-    // area holds
-    bool strict = false;
-    auto may_use = [&](int e, int net) {
-        if (!usable(e, net)) return false;
-        if (!strict) return true;
-        if (kept_clear[e] > 0) return false;
-        for (int user : users[e]) if (user != net) return false;
-        for (const Neighbour& neighbour : near[e])
-            for (int user : users[neighbour.other])
-                if (user != net || neighbour.kind == Near::hard) return false;
-        return true;
-    };
-
     // Tell whether a contact choice keeps the poly rules with every contact chosen so far. A gate
     // takes only such choices while it has any, since a poly clash is a fault no wire can mend.
     auto clash_free = [&](int gate, int index) {
@@ -705,11 +691,11 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
     auto open_choices = [&](int gate, int net) {
         std::vector<int> open, clear;
         for (std::size_t i = 0; i < gates[gate].choices.size(); ++i) {
-            if (!may_use(gates[gate].choices[i].node, net) || !may_use(gates[gate].choices[i].cap, net)) continue;
+            if (!usable(gates[gate].choices[i].node, net) || !usable(gates[gate].choices[i].cap, net)) continue;
             open.push_back(static_cast<int>(i));
             if (clash_free(gate, static_cast<int>(i))) clear.push_back(static_cast<int>(i));
         }
-        return clear.empty() && !strict ? open : clear;
+        return clear.empty() ? open : clear;
     };
     auto occupy = [&](int net, int e) {
         if (std::find(users[e].begin(), users[e].end(), net) == users[e].end()) {
@@ -910,12 +896,6 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             int pick = -1;
             Length centre = (reach[net].first + reach[net].second) / 2;
             for (std::size_t r = 0; r < plan.runs.size(); ++r) {
-                if (strict) {
-                    bool clear = true;
-                    for (int e : plan.runs[r]) clear = clear && may_use(e, net);
-                    for (int e : plan.keep[r]) clear = clear && users[e].empty();
-                    if (!clear) continue;
-                }
                 double cost = 0;
                 for (int e : plan.runs[r]) cost += price(e, net);
                 for (int e : plan.keep[r])
@@ -924,7 +904,6 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                 cost += 0.5 * static_cast<double>(std::abs(middle - centre));
                 if (cost < best) { best = cost; pick = static_cast<int>(r); }
             }
-            if (pick < 0) return false;
             run_of[net] = pick;
             for (int e : plan.keep[pick]) ++kept_clear[e];
             for (int e : plan.runs[pick]) add_tree(e);
@@ -974,7 +953,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                     if (finish < reached_cost) { reached_cost = finish; reached = e; }
                 }
                 for (int other : elements[e].neighbours) {
-                    if (!may_use(other, net)) continue;
+                    if (!usable(other, net)) continue;
                     int landing = -1, landing2 = -1;
                     double step = price(other, net);
                     if (elements[other].kind == Kind::via) {
@@ -982,7 +961,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                         int c = site_column[elements[other].column], t = elements[other].track;
                         double best_lower = 1e300;
                         for (int option : {caps[c][t], upright1[c][t]}) {
-                            if (option < 0 || !may_use(option, net)) continue;
+                            if (option < 0 || !usable(option, net)) continue;
                             double option_price = price(option, net);
                             if (option_price < best_lower) { best_lower = option_price; landing = option; }
                         }
@@ -990,7 +969,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                         double best_landing = 1e300;
                         for (int option : {m2cap[elements[other].column][elements[other].upper],
                                            m2upright[elements[other].column][elements[other].upper]}) {
-                            if (option < 0 || !may_use(option, net)) continue;
+                            if (option < 0 || !usable(option, net)) continue;
                             double option_price = price(option, net);
                             if (option_price < best_landing) { best_landing = option_price; landing2 = option; }
                         }
@@ -1071,8 +1050,8 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             }
         }
 
-        // Grow small pieces at a price, or in a repair on free shapes only
-        grow_pieces(net, !strict);
+        // Grow small pieces at a price
+        grow_pieces(net, true);
         return true;
     };
 
@@ -1164,9 +1143,9 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         }
         pressure *= 1.3;
     }
-    // Repair a few conflicts left by the negotiation: route each net in conflict again on free
-    // shapes only, keeping its old routing where no such route exists, for a counted number of
-    // passes
+    // Repair a few conflicts left by the negotiation: route each net in conflict again with every
+    // shape in use priced far above any wire, and keep the new route only where fewer conflicts are
+    // left, for a counted number of passes
     auto conflicts_now = [&](std::vector<char>& net_bad) {
         int count = 0;
         net_bad.assign(names.size(), 0);
@@ -1190,19 +1169,24 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
     int repaired = 0, repair_pass = 0;
     if (overused > 0 && overused <= repair_limit) {
         std::vector<char> net_bad;
-        for (repair_pass = 0; repair_pass < repair_passes && conflicts_now(net_bad) > 0; ++repair_pass) {
+        double negotiated = pressure;
+        pressure = 1e6;
+        int before = conflicts_now(net_bad);
+        for (repair_pass = 0; repair_pass < repair_passes && before > 0; ++repair_pass) {
+            std::vector<char> bad = net_bad;
             for (int net : net_order) {
-                if (!net_bad[net]) continue;
+                if (!bad[net]) continue;
                 std::vector<int> old_owned = owned[net];
                 std::vector<int> old_chosen;
                 for (int g : plans[net].gate_list) old_chosen.push_back(chosen[g]);
                 int old_run = run_of[net];
                 release(net);
-                strict = true;
                 bool done = route_net(net);
-                strict = false;
-                if (done) {
+                std::vector<char> now_bad;
+                int after = done ? conflicts_now(now_bad) : before;
+                if (done && after < before) {
                     ++repaired;
+                    before = after;
                     continue;
                 }
                 release(net);
@@ -1212,7 +1196,9 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                 if (old_run >= 0)
                     for (int e : plans[net].keep[old_run]) ++kept_clear[e];
             }
+            before = conflicts_now(net_bad);
         }
+        pressure = negotiated;
         overused = conflicts_now(net_bad);
         if (std::getenv("KNITFLOP_DEBUG"))
             std::cerr << "repair: " << repaired << " nets routed again in " << repair_pass << " passes, " << overused
