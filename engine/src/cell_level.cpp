@@ -390,20 +390,29 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
         fail(unsatisfiable, "routing " + problem.cell + ": no routing after " + std::to_string(rounds) + " rounds of widening");
     solution.stats["routing_rounds"] = round + 1;
 
-    // Close opened sites again for a counted number of tries, the most opened break first; a
-    // break that cannot close is not tried again
-    const int tries = 24;
-    int closed = 0;
+    // Close opened sites again for a counted number of tries, the most opened break first. A
+    // break that cannot close waits until every other break has failed too, and is then tried
+    // again once some break has closed since, because a routing attempt that fails at one width
+    // may pass after a neighbour has closed.
+    const int tries = 48;
+    int closed = 0, closed_since = 0;
     std::set<std::size_t> kept;
     for (int number = 0; number < tries; ++number) {
         std::size_t most = size + 1;
         for (std::size_t k = 0; k <= size; ++k)
             if (opened[k] > 0 && !kept.count(k) && (most > size || opened[k] > opened[most])) most = k;
+        if (most > size && closed_since > 0) {
+            kept.clear();
+            closed_since = 0;
+            --number;
+            continue;
+        }
         if (most > size) break;
         --opened[most];
         std::vector<Length> crowded;
         if (attempt("closing " + std::to_string(number), crowded)) {
             ++closed;
+            ++closed_since;
             continue;
         }
         ++opened[most];

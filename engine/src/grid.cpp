@@ -363,9 +363,10 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                     }
                 }
 
-                // Shapes of one column, one above the other between two tracks or levels: the
-                // column's vertical wire joins them
-                if (link_one.kind == Near::hard) {
+                // Metal2 shapes of one column, one above the other between two levels: the
+                // column's vertical wire joins them. Metal1 keeps such pairs apart, since its
+                // vertical wire is narrower than a landing and would leave a notch beside it.
+                if (link_one.kind == Near::hard && one.layer == metal2) {
                     auto [first_low, first_high] = columns_of(one);
                     auto [second_low, second_high] = columns_of(two);
                     int shared = -1;
