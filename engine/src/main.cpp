@@ -86,34 +86,17 @@ int run(int argc, char** argv) {
     Budget budget{problem.rlimit, 0, problem.seed};
     std::cout << "knitflop_engine: " << problem.cell << ": " << problem.primitives.size() << " primitives, "
               << problem.devices.size() << " devices, rlimit " << problem.rlimit << ", seed " << problem.seed << "\n";
-    // Gates of two nets may share a slot, each with its own poly and a contact two tracks from the
-    // other's. Where the cell's router cannot place such contacts, every primitive that holds a
-    // crossed slot is solved again with crossed slots left out, and the cell is routed once more.
+    // Solve each primitive without crossed slots. Gates of two nets may share a slot, each with its
+    // own poly, which narrows the placement, but their contacts crowd the Metal1 tracks over the
+    // primitive and the cell then routes wider.
     std::vector<PrimitiveSolution> primitives;
     json statistics = {{"primitive", json::array()}};
     for (std::size_t index = 0; index < problem.primitives.size(); ++index) {
-        primitives.push_back(solve_primitive(problem, rules, row, row_template, budget, static_cast<int>(index)));
+        primitives.push_back(solve_primitive(problem, rules, row, row_template, budget, static_cast<int>(index), false));
         statistics["primitive"].push_back(primitives.back().stats);
         print_statistics(primitives.back().stats);
     }
-    CellSolution cell;
-    try {
-        cell = solve_cell(problem, rules, row, row_template, budget, primitives);
-    } catch (const EngineError& error) {
-        bool crossed = false;
-        for (const PrimitiveSolution& primitive : primitives) crossed = crossed || primitive.crossed;
-        if (error.code != unsatisfiable || !crossed) throw;
-        std::cout << "knitflop_engine: " << problem.cell << ": " << error.what()
-                  << "; solving again without crossed slots\n";
-        statistics["crossed_slots_failure"] = error.what();
-        for (std::size_t index = 0; index < problem.primitives.size(); ++index) {
-            if (!primitives[index].crossed) continue;
-            primitives[index] = solve_primitive(problem, rules, row, row_template, budget, static_cast<int>(index), false);
-            statistics["primitive"][index] = primitives[index].stats;
-            print_statistics(primitives[index].stats);
-        }
-        cell = solve_cell(problem, rules, row, row_template, budget, primitives);
-    }
+    CellSolution cell = solve_cell(problem, rules, row, row_template, budget, primitives);
     statistics["cell"] = cell.stats;
     statistics["routing"] = cell.route.stats;
     print_statistics(cell.stats);
