@@ -536,6 +536,15 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
     const Length via_reach = rules.via1 / 2 + rules.via1_endcap;  // via centre to the end of its Metal1
     const Length landing = rules.via1 / 2 + rules.metal2_endcap;  // via centre to the end of its Metal2
     const Length stub = 3 * rules.metal2_width + rules.metal2_width / 2;
+    // Sort the Metal2 shapes by their left edge, so that each pin finds those near it quickly
+    std::vector<int> metal2_by_x;
+    Length metal2_longest = 0;
+    for (std::size_t e = 0; e < elements.size(); ++e)
+        if (elements[e].layer == metal2) {
+            metal2_by_x.push_back(static_cast<int>(e));
+            metal2_longest = std::max(metal2_longest, elements[e].box[2] - elements[e].box[0]);
+        }
+    std::stable_sort(metal2_by_x.begin(), metal2_by_x.end(), [&](int one, int two) { return elements[one].box[0] < elements[two].box[0]; });
     for (int net = 1; net <= signals; ++net) {
         if (!port_names.count(names[net])) continue;
         plans[net].port = true;
@@ -561,9 +570,11 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                 Box keep_out = {low - landing, south ? y - stub : y - rules.metal2_width / 2, low + access_span + landing,
                                 south ? y + rules.metal2_width / 2 : y + stub};
                 std::vector<int> keep;
-                for (std::size_t e = 0; e < elements.size(); ++e)
-                    if (elements[e].layer == metal2 && distance(elements[e].box, keep_out) < static_cast<double>(rules.metal2_space))
-                        keep.push_back(static_cast<int>(e));
+                auto first_near = std::lower_bound(metal2_by_x.begin(), metal2_by_x.end(), keep_out[0] - rules.metal2_space - metal2_longest,
+                                                   [&](int e, Length x) { return elements[e].box[0] < x; });
+                for (auto at = first_near; at != metal2_by_x.end() && elements[*at].box[0] <= keep_out[2] + rules.metal2_space; ++at)
+                    if (distance(elements[*at].box, keep_out) < static_cast<double>(rules.metal2_space)) keep.push_back(*at);
+                std::sort(keep.begin(), keep.end());
                 plans[net].runs.push_back(run);
                 plans[net].keep.push_back(keep);
                 plans[net].access.push_back({low, low + access_span});
