@@ -888,6 +888,13 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         return small;
     };
 
+    // Keep the path prices between searches and reset only the shapes that a search reached
+    std::vector<double> path_cost(elements.size(), 1e300);
+    std::vector<int> path_from(elements.size(), -1);
+    std::vector<int> landing_of(elements.size(), -1), landing1_of(elements.size(), -1);  // landings of each via reached
+    std::vector<int> searched;
+    std::vector<char> aimed(elements.size(), 0);  // marks the targets of the search
+
     // Grow one net's tree: from its run or first terminal, join the nearest terminal each time
     auto route_net = [&](int net) -> bool {
         NetPlan& plan = plans[net];
@@ -929,9 +936,8 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             pending_nodes.erase(std::remove_if(pending_nodes.begin(), pending_nodes.end(), [&](int n) { return in_tree[n] != 0; }),
                                 pending_nodes.end());
             if (pending_nodes.empty() && pending_gates.empty()) break;
-            std::vector<double> cost(elements.size(), 1e300);
-            std::vector<int> from(elements.size(), -1);
-            std::vector<int> landing_of(elements.size(), -1), landing1_of(elements.size(), -1);  // landings of each via reached
+            for (int e : searched) { path_cost[e] = 1e300; path_from[e] = -1; landing_of[e] = -1; landing1_of[e] = -1; }
+            searched.clear();
             using Entry = std::pair<double, int>;
             std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> queue;
             std::map<int, std::pair<int, int>> target;  // node -> (gate or -1, choice)
@@ -945,20 +951,21 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                 for (int i : open_choices(g, net)) {
                     int n = gates[g].choices[i].node;
                     double start = choice_price(g, i, net) + price(n, net);
-                    if (start < cost[n]) { cost[n] = start; queue.push({start, n}); }
+                    if (start < path_cost[n]) { path_cost[n] = start; searched.push_back(n); queue.push({start, n}); }
                 }
                 pending_gates.erase(pending_gates.begin());
                 for (std::size_t i = 0; i < gates[g].choices.size(); ++i) target.erase(gates[g].choices[i].node);
             }
-            for (int e : tree) { cost[e] = 0; queue.push({0.0, e}); }
+            for (auto& [n, owner] : target) aimed[n] = 1;
+            for (int e : tree) { path_cost[e] = 0; searched.push_back(e); queue.push({0.0, e}); }
             int reached = -1;
             double reached_cost = 1e300;
             while (!queue.empty()) {
                 auto [distance_so_far, e] = queue.top();
                 queue.pop();
-                if (distance_so_far > cost[e]) continue;
+                if (distance_so_far > path_cost[e]) continue;
                 if (distance_so_far >= reached_cost) break;
-                auto hit = target.find(e);
+                auto hit = aimed[e] ? target.find(e) : target.end();
                 if (hit != target.end() && (!in_tree[e] || hit->second.first >= 0)) {
                     double finish = distance_so_far;
                     if (hit->second.first >= 0) finish += choice_price(hit->second.first, hit->second.second, net);
@@ -988,12 +995,13 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                         if (landing2 < 0) continue;
                         step += best_lower + best_landing;
                     }
-                    if (distance_so_far + step < cost[other]) {
-                        cost[other] = distance_so_far + step;
-                        from[other] = e;
+                    if (distance_so_far + step < path_cost[other]) {
+                        if (path_cost[other] >= 1e300) searched.push_back(other);
+                        path_cost[other] = distance_so_far + step;
+                        path_from[other] = e;
                         landing_of[other] = landing2;
                         landing1_of[other] = landing;
-                        queue.push({cost[other], other});
+                        queue.push({path_cost[other], other});
                     }
                 }
             }
@@ -1015,14 +1023,15 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             }
 
             // Take the path into the tree
+            for (auto& [n, owner] : target) aimed[n] = 0;
             auto hit = target.find(reached);
-            for (int e = reached; e >= 0 && !in_tree[e]; e = from[e]) {
+            for (int e = reached; e >= 0 && !in_tree[e]; e = path_from[e]) {
                 add_tree(e);
                 if (elements[e].kind == Kind::via) {
                     add_tree(landing1_of[e]);
                     add_tree(landing_of[e]);
                 }
-                if (from[e] < 0) {
+                if (path_from[e] < 0) {
                     // The start of a gate-only net: find which contact it was
                     for (std::size_t g = 0; g < gates.size(); ++g)
                         if (gates[g].net == net)
@@ -1086,6 +1095,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
     });
 
     int iteration = 0, overused = -1, best_overused = -1, best_round = 0;
+    const bool debug = std::getenv("KNITFLOP_DEBUG") != nullptr;
     const int patience = 40;
     for (iteration = 1; iteration <= iterations; ++iteration) {
         for (int net : net_order) {
@@ -1097,7 +1107,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         bool last = iteration == iterations || (best_overused >= 0 && iteration - best_round >= patience);
         overused = 0;
         int shared_shape = 0, same_net_close = 0, other_net_close = 0;
-        for (std::size_t e = 0; e < elements.size(); ++e) {
+        for (std::size_t e = 0; debug && e < elements.size(); ++e) {
             if (users[e].size() > 1) ++shared_shape;
             for (const Neighbour& neighbour : near[e])
                 for (int user : users[neighbour.other])
