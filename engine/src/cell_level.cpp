@@ -394,7 +394,7 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
     // break that cannot close waits until every other break has failed too, and is then tried
     // again once some break has closed since, because a routing attempt that fails at one width
     // may pass after a neighbour has closed.
-    const int tries = 48;
+    const int tries = 24;
     int closed = 0, closed_since = 0;
     std::set<std::size_t> kept;
     for (int number = 0; number < tries; ++number) {

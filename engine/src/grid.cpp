@@ -109,12 +109,8 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         return static_cast<int>(elements.size()) - 1;
     };
     std::vector<std::vector<int>> node(column_count, std::vector<int>(track_count, -1));
-    std::vector<std::vector<int>> caps = node, pad_caps = node, horizontal = node, vertical = node;
+    std::vector<std::vector<int>> caps = node, horizontal = node, vertical = node;
 
-    // A Via1 landing's Metal1 alone must meet the least area, since a net may leave a gate contact
-    // or a strap straight up through it
-    Length pad_half = std::max<Length>(cap, static_cast<Length>(std::ceil(rules.metal1_area / row.trunk_width / 2.0)));
-    pad_half = (pad_half + rules.grid - 1) / rules.grid * rules.grid;
     for (int c = 0; c < column_count; ++c) {
         for (int t = 0; t < track_count; ++t) {
             Length x = xs[c], y = row.track_y(tracks_low + t);
@@ -124,9 +120,6 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             Element wide{Kind::cap, c, t, -1, {x - cap, y - half, x + cap, y + half}};
             wide.allowed = element.allowed;
             caps[c][t] = add(wide);
-            Element pad{Kind::cap, c, t, -1, {x - pad_half, y - half, x + pad_half, y + half}};
-            pad.allowed = element.allowed;
-            pad_caps[c][t] = add(pad);
         }
     }
     for (int c = 0; c + 1 < column_count; ++c) {
