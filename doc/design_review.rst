@@ -204,8 +204,9 @@ Review of the first drawn cell
      - The first cell sits 2 % under its TMR area bar, mostly from diffusion breaks
        and routing spread, which leaves the larger cells no margin.
      - high
-     - Not fixed. With the 5 um keep-apart distance the routable cell is 123
-       sites with 43 breaks, over its bar.
+     - Not fixed. Diffusion is now shared across width steps, which brings the
+       breaks down to 19, but with the 5 um keep-apart distance the routable cell
+       is 120 sites, over its bar.
      - The area rows, judged on the LEF size by ``scripts/cell_area.py`` in
        ``make test``, and the pending rows ``knitflop:spec:area_dfrbp_below_tmr``,
        ``plan:figure:width:knitflop_dfrbp_1`` and
@@ -215,7 +216,7 @@ Review of the first drawn cell
        every cell costs far more than its budget.
      - medium
      - Not fixed. The chain takes about a second, but the routing attempts take
-       about 370 s of CPU. The fault builds draw their cells in parallel.
+       about 480 s of CPU. The fault builds draw their cells in parallel.
      - The engine's printed solve statistics, the CPU time that each build step
        prints, and the pending row ``plan:figure:engine_cpu:knitflop_dfrbp_1``.
 

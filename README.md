@@ -1,6 +1,6 @@
 # knitflop
 
-knitflop is a library of flip-flops for the IHP SG13G2 process that survive a single particle strike. Each flip-flop is a master-slave pair of dual interlocked storage cells (DICE) with a C-element output stage. The cells are drawn in the 3.78 um row of the kit's sg13g2_stdcell library, so they abut the kit's cells and a block router places them like any other cell. The layout is generated. A C++ engine solves device order, gate columns and Metal1 and Metal2 routing in z3, and a KLayout PCell library draws what the engine returns. Every view is rebuilt from source, and the sign-off tool `signoff` judges the result.
+knitflop is a library of flip-flops for the IHP SG13G2 process that survive a single particle strike. Each flip-flop is a master-slave pair of dual interlocked storage cells (DICE) with a C-element output stage. The cells are drawn in the 3.78 um row of the kit's sg13g2_stdcell library, so they abut the kit's cells and a block router places them like any other cell. The layout is generated. A C++ engine solves device order and gate columns in z3, chains the primitives and routes them in Metal1 and Metal2, and a KLayout PCell library draws what the engine returns. Every view is rebuilt from source, and the sign-off tool `signoff` judges the result.
 
 ## Setting up
 
@@ -81,11 +81,17 @@ The engine reads a cell problem (its primitives and their devices, ports, keep-a
 
 | Level | Solves | With |
 |---|---|---|
-| primitive | order, orientation and slot of each device, diffusion sharing, gate positions, keep-apart pairs inside the primitive | z3, least width then fewest diffusion breaks, both proved |
+| primitive | order, orientation and slot of each device, diffusion sharing, gate positions, keep-apart pairs inside the primitive | z3, least width then fewest diffusion breaks, both proved for the placement alone, then the most gates of one net on a straight poly and the most edges a neighbour can share |
 | cell | order and flip of the primitives, sharing across their edges, keep-apart reach between them | exact dynamic programming over the primitives placed so far, the last one and the distance back to each keep-apart diffusion; fewest nets passing over one primitive, then least width, then shortest crossing length, then fewest breaks |
-| routing | gate contact places and tracks with z3, then every wire on a grid of Metal1 tracks and columns and Metal2 above them, and a pin for each port | negotiated congestion for a counted number of rounds, opening the breaks nearest to the shapes left in conflict, then closing sites again for a counted number of tries |
+| routing | gate contact places and tracks with z3, then every wire on a grid of Metal1 tracks and columns and Metal2 above them, and a pin for each port | negotiated congestion for a counted number of rounds, with Via1 landings flat or upright and pieces below the least area grown inside the negotiation, then a counted repair of the last conflicts; widening opens the breaks nearest to the shapes left in conflict, then 24 tries close sites again |
 
 The programme at the cell level keeps two chains of equal width apart when they leave a keep-apart partner at different distances, so the width it returns is least for the chosen primitives with every keep-apart reach held. The ctest keep_apart_chain compares it with a search over every order and flip.
+
+The primitive level also solves the primitive's own Metal1 routing, but only as a guide. It keeps that guide where it holds at the proved width and break count, and otherwise places the primitive without it, since the cell's router does the real routing.
+
+Devices of different widths share a diffusion, as the kit's cells do. The wider device's Activ runs Act.c past its gate and then steps down to the narrower width, so that the narrower gate's poly end cap keeps Gat.d from the step. The shared column's contacts fit the narrower device, and only that device's strap is routed. Two gates that share across a step stand at least one gate length, Act.c and Gat.d apart (0.43 um). The contacted pitch of 0.51 um already holds that, so only a shared column without a contact widens. A narrower gate between two wider ones leaves a notch one gate length and two Gat.d wide, which the engine checks against Act.b when it reads the rule table. The ctests buffer_shares_supply and width_step hold these cases.
+
+The primitive level can also let gates of different nets in the two rows share a slot, each with its own poly. The engine leaves such crossed slots out, because their contacts crowd the Metal1 tracks over the primitive and the cell then routes wider.
 
 Each port pin is a Metal1 run long enough for two Via1 positions on the platform's 0.42 um Metal2 tracks at every site phase and mirror, and the router keeps other Metal2 clear of those positions.
 
@@ -111,9 +117,9 @@ The plan asks for z3 at the cell level and for at least three quarters of the pl
 
 | Cell | Width (um) | Sites | Area (um2) | Area over sg13g2_dfrbp_1 |
 |---|---|---|---|---|
-| knitflop_dfrbp_1 | 59.04 | 123, of which 80 are placement | 223.17 | 4.24 |
+| knitflop_dfrbp_1 | 57.60 | 120, of which 72 are placement | 217.73 | 4.14 |
 
-The area lies 23% over the locked bar of three kit flip-flops and a voter (181.44 um2), and signoff/pending holds that row open. Diffusion breaks (43) take about half the placement width, and the router opens 43 more sites before it settles. Every signal pin has three to five access points in each of the 28 placements of the pin access check, and the smoke route ends with no violation.
+The area lies 20% over the locked bar of three kit flip-flops and a voter (181.44 um2), and signoff/pending holds that row open. The placement has 19 diffusion breaks, and the router opens 48 more sites before it settles. Every signal pin has three to five access points in each of the 28 placements of the pin access check, and the smoke route ends with no violation.
 
 ## Repository layout
 
