@@ -312,23 +312,29 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
     }
     model.add(width <= grid(high), "placement: least width");
 
+    // Raise a count from the model's value to the most that holds, by bisection
+    auto raise = [&](const z3::expr& count, std::int64_t least, std::int64_t most, const std::string& label) {
+        while (least < most) {
+            std::int64_t middle = (least + most + 1) / 2;
+            if (model.check({count >= context.int_val(static_cast<int64_t>(middle))},
+                            label + " at least " + std::to_string(middle)) == z3::sat) {
+                least = model.value(count);
+            } else {
+                most = middle - 1;
+            }
+        }
+        return least;
+    };
+
     // Prove the fewest diffusion breaks at that width
     if (model.check({}, "least width") != z3::sat) model.unsat("the least width");
-    std::int64_t most = 0, least = model.value(shared);
+    std::int64_t most = 0;
     for (int pmos = 0; pmos < 2; ++pmos) {
         std::int64_t members = 0;
         for (int device : devices) members += problem.devices[device].pmos == static_cast<bool>(pmos);
         most += std::max<std::int64_t>(0, members - 1);
     }
-    while (least < most) {
-        std::int64_t middle = (least + most + 1) / 2;
-        if (model.check({shared >= context.int_val(static_cast<int64_t>(middle))},
-                        "shares at least " + std::to_string(middle)) == z3::sat) {
-            least = model.value(shared);
-        } else {
-            most = middle - 1;
-        }
-    }
+    std::int64_t least = raise(shared, model.value(shared), most, "shares");
     model.add(shared >= context.int_val(static_cast<int64_t>(least)), "placement: fewest breaks");
 
     // Prefer gates of one net in both rows on one straight poly, since a crossed pair of slots
@@ -338,16 +344,7 @@ PrimitiveSolution solve_primitive(const Problem& problem, const Rules& rules, co
         if (problem.devices[devices[a]].gate == problem.devices[devices[b]].gate) straight.push_back(align);
     z3::expr lines = sum_true(context, straight);
     if (model.check({}, "fewest breaks") != z3::sat) model.unsat("the fewest breaks");
-    std::int64_t most_lines = static_cast<std::int64_t>(straight.size()), least_lines = model.value(lines);
-    while (least_lines < most_lines) {
-        std::int64_t middle = (least_lines + most_lines + 1) / 2;
-        if (model.check({lines >= context.int_val(static_cast<int64_t>(middle))},
-                        "straight gates at least " + std::to_string(middle)) == z3::sat) {
-            least_lines = model.value(lines);
-        } else {
-            most_lines = middle - 1;
-        }
-    }
+    std::int64_t least_lines = raise(lines, model.value(lines), static_cast<std::int64_t>(straight.size()), "straight gates");
     model.add(lines >= context.int_val(static_cast<int64_t>(least_lines)), "placement: straight gates");
 
     // Prefer edges where both rows end on the two supplies, or on one net that another primitive
