@@ -99,41 +99,34 @@ json draw(const Problem& problem, const Rules& rules, const Row& row, const Temp
     // Draw each device's diffusion, gate and gate contact
     json placed = json::array();
     for (std::size_t a = 0; a < devices.size(); ++a) {
-        {
-            std::size_t i = devices[a].primitive;
-            const PlacedDevice& device_place = *devices[a].place;
-            const Device& device = problem.devices[device_place.device];
-            Length x = devices[a].x;
-            bool source_left = device_place.flipped != cell.flipped[i];
-            Length y0 = device.pmos ? row.pmos_top - device.width : row.nmos_bottom;
-            Length y1 = y0 + device.width;
-            canvas.box(activ, activ_left[a], y0, activ_right[a], y1);
-            auto found = gate_track.find({x, device.gate, device.pmos});
-            if (found == gate_track.end()) fail(undecided, "draw: gate of " + device.name + " has no contact");
-            Length y = row.track_y(found->second.first);
-            Length pad_x = found->second.second;
-            Length half = device.length / 2;
-            if (device.pmos)
-                canvas.box(poly, x - half, std::min(y0 - rules.gate_endcap, y - row.pad / 2), x + half, y1 + rules.gate_endcap);
-            else
-                canvas.box(poly, x - half, y0 - rules.gate_endcap, x + half, std::max(y1 + rules.gate_endcap, y + row.pad / 2));
-            canvas.box(poly, pad_x - row.pad / 2, y - row.pad / 2, pad_x + row.pad / 2, y + row.pad / 2);
-            canvas.box(contact, pad_x - rules.contact / 2, y - rules.contact / 2, pad_x + rules.contact / 2,
-                       y + rules.contact / 2);
-            placed.push_back({{"name", device.name}, {"x", x}, {"source_left", source_left},
-                              {"primitive", problem.primitives[i].name}});
-        }
+        std::size_t i = devices[a].primitive;
+        const PlacedDevice& device_place = *devices[a].place;
+        const Device& device = problem.devices[device_place.device];
+        Length x = devices[a].x;
+        bool source_left = device_place.flipped != cell.flipped[i];
+        Length y0 = device.pmos ? row.pmos_top - device.width : row.nmos_bottom;
+        Length y1 = y0 + device.width;
+        canvas.box(activ, activ_left[a], y0, activ_right[a], y1);
+        auto found = gate_track.find({x, device.gate, device.pmos});
+        if (found == gate_track.end()) fail(undecided, "draw: gate of " + device.name + " has no contact");
+        Length y = row.track_y(found->second.first);
+        Length pad_x = found->second.second;
+        Length half = device.length / 2;
+        if (device.pmos)
+            canvas.box(poly, x - half, std::min(y0 - rules.gate_endcap, y - row.pad / 2), x + half, y1 + rules.gate_endcap);
+        else
+            canvas.box(poly, x - half, y0 - rules.gate_endcap, x + half, std::max(y1 + rules.gate_endcap, y + row.pad / 2));
+        canvas.box(poly, pad_x - row.pad / 2, y - row.pad / 2, pad_x + row.pad / 2, y + row.pad / 2);
+        canvas.box(contact, pad_x - rules.contact / 2, y - rules.contact / 2, pad_x + rules.contact / 2,
+                   y + rules.contact / 2);
+        placed.push_back({{"name", device.name}, {"x", x}, {"source_left", source_left},
+                          {"primitive", problem.primitives[i].name}});
     }
 
-    // Draw contacts and straps of each diffusion column once, fitting its narrowest device
-    std::map<std::pair<bool, Length>, const Pin*> columns;
+    // Draw contacts and straps of each diffusion column
+    // The cell level keeps one pin per column, its narrowest device's.
     for (const Pin& found : cell.pins) {
         if (found.kind == PinKind::gate) continue;
-        auto& narrowest = columns[{found.pmos, found.x}];
-        if (!narrowest || found.width < narrowest->width) narrowest = &found;
-    }
-    for (auto& [place, narrowest] : columns) {
-        const Pin& found = *narrowest;
         Column column = diffusion_contacts(rules, row, found.pmos, found.width);
         for (Length centre : column.centres)
             canvas.box(contact, found.x - rules.contact / 2, centre - rules.contact / 2, found.x + rules.contact / 2,

@@ -367,10 +367,8 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                         if (c == second_low || c == second_high) shared = c;
                     Length gap_low = std::min(one.box[3], two.box[3]), gap_high = std::max(one.box[1], two.box[1]);
                     int level = -1;
-                    int levels = one.layer == metal2 ? m2_count : track_count;
-                    auto height = [&](int u) { return one.layer == metal2 ? m2_y[u] : row.track_y(tracks_low + u); };
-                    for (int u = 0; u + 1 < levels; ++u)
-                        if (gap_low < gap_high && height(u) <= gap_low && gap_high <= height(u + 1)) level = u;
+                    for (int u = 0; u + 1 < m2_count; ++u)
+                        if (gap_low < gap_high && m2_y[u] <= gap_low && gap_high <= m2_y[u + 1]) level = u;
                     if (shared >= 0 && level >= 0) {
                         link_one = {order[j], Near::bridged, level, shared, shared, one.layer, true};
                         link_two = {order[i], Near::bridged, level, shared, shared, one.layer, true};
@@ -792,7 +790,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         if (elements[e].kind == Kind::base && elements[e].fixed > 0) fixed_of[elements[e].fixed].push_back(static_cast<int>(e));
     std::vector<int> piece_of(elements.size(), -1);
     int grown = 0, grown_in_rounds = 0;
-    std::function<std::vector<Length>(int, bool)> grow_pieces = [&](int net, bool priced) {
+    auto grow_pieces = [&](int net, bool priced) {
         std::vector<Length> small;
         for (int layer : {static_cast<int>(metal1), static_cast<int>(metal2)}) {
             // Split the net's metal of the layer into touching pieces
