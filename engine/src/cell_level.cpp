@@ -122,7 +122,7 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
     // primitive: those with pins on both sides. A net passes a primitive only on the tracks its
     // straps and gate contacts leave, and where its nmos and pmos diffusions join, only the tracks
     // of one layer are left, so the chain first keeps the most passed primitive as light as it can,
-    // then the width, then the crossing length.
+    // then the passing length, then the width, then the crossing length.
     if (size > 20) fail(bad_input, "cell " + problem.cell + ": more than 20 primitives");
     ChainInput chain;
     chain.size = size;
@@ -270,9 +270,11 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
                       {"states", chained.states}};
     solution.stats["placement_sites"] = high;
     solution.stats["most_passing_nets"] = chained.crowd;
+    solution.stats["passing_length_nm"] = chained.passing_length;
     solution.stats["crossing_length_nm"] = chained.length;
     solution.stats["chain_seconds"] = chain_seconds;
-    solution.stats["placement_width_proved"] = true;
+    solution.stats["passing_length_proved"] = true;
+    solution.stats["placement_width_proved_for_passing_length"] = true;
 
     // Place the primitives with the sites opened at each break, and route. Break k stands before
     // the k-th primitive of the chain; break 0 is the left edge and break size the right edge, where

@@ -15,6 +15,7 @@ struct Entry {
     ChainLength end;  // last gate centre of the chain so far
     int crowd, shares;
     ChainLength length;  // crossing nets times the distance between primitive centres, summed
+    ChainLength passing_length;  // nets passing over each primitive times its width, summed
     std::int64_t previous;
     std::uint32_t last, flip;
     std::size_t slack;  // offset of its distances in the layer's pool
@@ -27,7 +28,7 @@ int count_bits(std::size_t mask) { return __builtin_popcountll(static_cast<unsig
 
 }  // namespace
 
-// The best chain whose crowd stays within a limit
+// The chain of least passing length whose crowd stays within a limit
 ChainResult chain_within(const ChainInput& input, int limit) {
     const std::size_t size = input.size;
     if (size == 0 || size > 20) throw std::invalid_argument("a chain takes 1 to 20 primitives");
@@ -75,9 +76,12 @@ ChainResult chain_within(const ChainInput& input, int limit) {
     std::vector<std::vector<std::uint32_t>> slots((std::size_t(1) << size) * size * 2);
     std::vector<Entry> entries;
     std::vector<std::vector<ChainLength>> pools(size + 1);
+    // The crowd is held as a limit, not compared, so it takes no part in dominance
     auto dominates = [&](const Entry& one, const Entry& two, const std::vector<ChainLength>& pool_one,
                          const std::vector<ChainLength>& pool_two) {
-        if (one.crowd > two.crowd || one.length > two.length || one.end > two.end || one.shares < two.shares) return false;
+        if (one.passing_length > two.passing_length || one.length > two.length || one.end > two.end ||
+            one.shares < two.shares)
+            return false;
         for (std::size_t kind = 0; kind < kinds; ++kind)
             if (pool_one[one.slack + kind] < pool_two[two.slack + kind]) return false;
         return true;
@@ -118,7 +122,7 @@ ChainResult chain_within(const ChainInput& input, int limit) {
                     distances[pin->kind] = std::min(distances[pin->kind], input.width[i] - local_x(i, flip, pin));
             int passing = input.passing.empty() ? 0 : input.passing[i];
             if (passing > limit) continue;
-            Entry entry{input.left_margin[i][flip] + input.width[i], passing, 0, 0, -1,
+            Entry entry{input.left_margin[i][flip] + input.width[i], passing, 0, 0, ChainLength(passing) * input.width[i], -1,
                         static_cast<std::uint32_t>(i), static_cast<std::uint32_t>(flip), 0};
             insert(slot_of(mask, i, flip), entry, distances, 1);
         }
@@ -172,7 +176,8 @@ ChainResult chain_within(const ChainInput& input, int limit) {
                                 int passing = input.passing.empty() ? 0 : input.passing[mask * size + j];
                                 if (passing > limit) continue;
                                 Entry entry{here.end + step, std::max(here.crowd, passing), here.shares + (joined ? 1 : 0),
-                                            here.length + input.crossing[mask] * centres, index,
+                                            here.length + input.crossing[mask] * centres,
+                                            here.passing_length + ChainLength(passing) * input.width[j], index,
                                             static_cast<std::uint32_t>(j), static_cast<std::uint32_t>(next_flip), 0};
                                 insert(slot_of(grown, j, next_flip), entry, distances, static_cast<int>(layer) + 1);
                             }
@@ -201,7 +206,7 @@ ChainResult chain_within(const ChainInput& input, int limit) {
                 bool better = best < 0;
                 if (!better) {
                     const Entry& held = entries[best];
-                    if (entry.crowd != held.crowd) better = entry.crowd < held.crowd;
+                    if (entry.passing_length != held.passing_length) better = entry.passing_length < held.passing_length;
                     else if (width != best_width) better = width < best_width;
                     else if (entry.length != held.length) better = entry.length < held.length;
                     else better = entry.shares > held.shares;
@@ -219,6 +224,7 @@ ChainResult chain_within(const ChainInput& input, int limit) {
     result.width = best_width;
     result.crowd = entries[best].crowd;
     result.length = entries[best].length;
+    result.passing_length = entries[best].passing_length;
     result.shares = entries[best].shares;
     result.flipped.assign(size, false);
     result.origin.assign(size, 0);
@@ -242,7 +248,7 @@ ChainResult best_chain(const ChainInput& input) {
     for (int limit : limits) {
         result = chain_within(input, limit);
         states += result.states;
-        if (result.found) break;
+        if (result.found) break;  // every chain found holds exactly this crowd
     }
     result.states = states;
     return result;

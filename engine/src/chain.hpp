@@ -41,13 +41,18 @@ struct ChainResult {
     int shares = 0;
     int crowd = 0;                // most nets passing over one primitive
     ChainLength length = 0;       // crossing nets times centre distance, summed over junctions
+    ChainLength passing_length = 0;  // nets passing over each primitive times its width, summed
     std::size_t states = 0;       // kept states, for the statistics
 };
 
 // Fewest nets passing over one primitive first, because a net passes a primitive on the few tracks
-// its straps and gate contacts leave. Then least width, then the least crossing length (the nets crossing each junction times
-// the distance between the centres of the primitives beside it, summed), then most shared
-// junctions, over every order and flip. A junction stretches where a keep-apart reach needs more
+// its straps and gate contacts leave. Then the least passing length (the nets passing over each
+// primitive times its width, summed), because those tracks run out along the whole primitive and
+// the router widens the cell wherever they do. Then least width, then the least crossing length
+// (the nets crossing each junction times the distance between the centres of the primitives beside
+// it, summed), then most shared junctions, over every order and flip. The width is thus least only
+// among the chains of least passing length. On the reset flop such a chain places wider than the
+// narrowest chain of least crowd but routes narrower. A junction stretches where a keep-apart reach needs more
 // room, and a shared junction never stretches. A state of the programme keeps, besides the set
 // placed, the last primitive and its flip, the distance from the chain's right end back to the
 // rightmost diffusion of each pin kind, so two prefixes of equal width but different reach are

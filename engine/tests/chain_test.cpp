@@ -7,6 +7,7 @@
 #include <random>
 #include <stdexcept>
 #include <string>
+#include <tuple>
 
 #include "../src/chain.hpp"
 
@@ -40,6 +41,7 @@ struct Scored {
     int crowd, shares;
     ChainLength width;
     ChainLength length;
+    ChainLength passing_length;
 };
 
 Scored score(const ChainInput& input, const std::vector<std::size_t>& order, const std::vector<int>& flips) {
@@ -50,7 +52,7 @@ Scored score(const ChainInput& input, const std::vector<std::size_t>& order, con
     };
     ChainLength at = input.left_margin[order[0]][flips[order[0]]];
     int crowd = 0, shares = 0;
-    ChainLength length = 0;
+    ChainLength length = 0, passing_length = 0;
     std::size_t mask = 0;
     for (std::size_t k = 0; k < order.size(); ++k) {
         std::size_t i = order[k];
@@ -66,14 +68,17 @@ Scored score(const ChainInput& input, const std::vector<std::size_t>& order, con
                 for (const ChainPin& two : input.pins)
                     if (static_cast<std::size_t>(one.primitive) == i && two.primitive != one.primitive && placed[two.primitive])
                         stretch = std::max(stretch, input.reach[two.kind][one.kind] - (pin_x(one) - pin_x(two)));
-            if (stretch > 0 && input.joins[left][i][pair]) return {false, 0, 0, 0, 0};
+            if (stretch > 0 && input.joins[left][i][pair]) return {false, 0, 0, 0, 0, 0};
             gap += stretch;
             length += input.crossing[mask] * ((input.width[left] + input.width[i]) / 2 + gap);
             at += input.width[left] + gap;
             shares += input.joins[left][i][pair] ? 1 : 0;
         }
         origin[i] = at;
-        if (!input.passing.empty()) crowd = std::max(crowd, input.passing[mask * input.size + i]);
+        if (!input.passing.empty()) {
+            crowd = std::max(crowd, input.passing[mask * input.size + i]);
+            passing_length += input.passing[mask * input.size + i] * input.width[i];
+        }
         mask |= std::size_t(1) << i;
         placed[i] = true;
     }
@@ -81,27 +86,26 @@ Scored score(const ChainInput& input, const std::vector<std::size_t>& order, con
     for (const ChainPin& one : input.pins)
         for (const ChainPin& two : input.pins) {
             if (one.primitive == two.primitive) continue;
-            if (std::llabs(pin_x(one) - pin_x(two)) < input.reach[one.kind][two.kind]) return {false, 0, 0, 0, 0};
+            if (std::llabs(pin_x(one) - pin_x(two)) < input.reach[one.kind][two.kind]) return {false, 0, 0, 0, 0, 0};
         }
-    return {true, crowd, shares, width, length};
+    return {true, crowd, shares, width, length, passing_length};
 }
 
 // Best chain by trying every order and flip
 Scored brute_force(const ChainInput& input) {
     std::vector<std::size_t> order(input.size);
     std::iota(order.begin(), order.end(), 0);
-    Scored best{false, 0, 0, 0, 0};
+    Scored best{false, 0, 0, 0, 0, 0};
     do {
         for (std::size_t flips_mask = 0; flips_mask < (std::size_t(1) << input.size); ++flips_mask) {
             std::vector<int> flips(input.size);
             for (std::size_t i = 0; i < input.size; ++i) flips[i] = flips_mask >> i & 1;
             Scored here = score(input, order, flips);
             if (!here.legal) continue;
-            bool better = !best.legal || here.crowd < best.crowd ||
-                          (here.crowd == best.crowd &&
-                           (here.width < best.width ||
-                            (here.width == best.width &&
-                             (here.length < best.length || (here.length == best.length && here.shares > best.shares)))));
+            auto key = [](const Scored& scored) {
+                return std::make_tuple(scored.crowd, scored.passing_length, scored.width, scored.length, -scored.shares);
+            };
+            bool better = !best.legal || key(here) < key(best);
             if (better) best = here;
         }
     } while (std::next_permutation(order.begin(), order.end()));
@@ -150,7 +154,7 @@ int main() {
     do {
         ChainInput input = review_case(listing);
         ChainResult result = best_chain(input);
-        Scored placed = result.found ? replay(input, result) : Scored{false, 0, 0, 0, 0};
+        Scored placed = result.found ? replay(input, result) : Scored{false, 0, 0, 0, 0, 0};
         std::size_t p = std::find(listing.begin(), listing.end(), 'P') - listing.begin();
         std::size_t q = std::find(listing.begin(), listing.end(), 'Q') - listing.begin();
         ChainLength apart = result.found ? std::llabs(result.origin[p] - result.origin[q]) : 0;
@@ -204,6 +208,34 @@ int main() {
                    std::to_string(result.width) + ", brute force " + std::to_string(best.crowd) + " " +
                    std::to_string(best.width));
     }
+
+    // Prefer the shorter passing length to the narrower chain, and the narrower chain where the
+    // passing lengths tie, in both listing orders. Every primitive between the ends carries one
+    // passing net, so the middle one sets the passing length; the wide primitive placed in the
+    // middle gives the narrower chain.
+    std::cout << "chain_test: passing length before width\n";
+    for (int tied = 0; tied < 2; ++tied)
+        for (int swap = 0; swap < 2; ++swap) {
+            std::size_t wide = swap ? 2 : 0;
+            ChainInput input = plain({1000, 1000, 1000}, 900, 300);
+            input.width[wide] = tied ? 1000 : 2000;
+            input.passing.assign(input.crossing.size() * 3, 0);
+            for (std::size_t mask = 1; mask < input.crossing.size(); ++mask)
+                for (std::size_t j = 0; j < 3; ++j)
+                    if (!(mask >> j & 1) && (mask | (std::size_t(1) << j)) != 7) input.passing[mask * 3 + j] = 1;
+            for (std::size_t other = 0; other < 3; ++other)
+                if (other != wide) input.gap[wide][other] = input.gap[other][wide] = {100, 100, 100, 100};
+            ChainResult result = best_chain(input);
+            Scored best = brute_force(input);
+            bool middle = result.found && result.sequence[1] == wide;
+            ChainLength width = tied ? 3800 : 5600;
+            expect(middle == static_cast<bool>(tied) && result.passing_length == 1000 &&
+                       result.passing_length == best.passing_length && result.width == width && result.width == best.width,
+                   std::string(tied ? "tied" : "longer") + " passing length, wide primitive " + std::to_string(wide) +
+                       ": passing length " + std::to_string(result.passing_length) + " width " +
+                       std::to_string(result.width) + ", brute force " + std::to_string(best.passing_length) + " " +
+                       std::to_string(best.width));
+        }
 
     // Prefer the narrower chain to the shorter crossing length, and the shorter length where the
     // widths tie, in both listing orders: one net joins two primitives
@@ -264,6 +296,7 @@ int main() {
         if (same && best.legal) {
             Scored placed = replay(input, result);
             same = placed.legal && placed.width == result.width && result.crowd == best.crowd &&
+                   result.passing_length == best.passing_length && placed.passing_length == result.passing_length &&
                    result.length == best.length && placed.length == result.length && result.width == best.width &&
                    result.shares == best.shares;
         }
