@@ -52,11 +52,11 @@ struct ChainResult {
 // (the nets crossing each junction times the distance between the centres of the primitives beside
 // it, summed), then most shared junctions, over every order and flip. The width is thus least only
 // among the chains of least passing length. On the reset flop such a chain places wider than the
-// narrowest chain of least crowd but routes narrower. A junction stretches where a keep-apart reach needs more
-// room, and a shared junction never stretches. A state of the programme keeps, besides the set
-// placed, the last primitive and its flip, the distance from the chain's right end back to the
-// rightmost diffusion of each pin kind, so two prefixes of equal width but different reach are
-// both kept unless one is no worse in every respect.
+// narrowest chain of least crowd but routes narrower. A junction stretches where a keep-apart
+// reach needs more room, and a shared junction never stretches. A state of the programme keeps,
+// besides the set placed, the last primitive and its flip, the distance from the chain's right end
+// back to the rightmost diffusion of each pin kind, so two prefixes of equal width but different
+// reach are both kept unless one is no worse in every respect.
 ChainResult best_chain(const ChainInput& input);
 
 }  // namespace knitflop
