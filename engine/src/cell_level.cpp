@@ -291,6 +291,11 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
     auto opened_sites = [&]() { return std::accumulate(opened.begin(), opened.end(), 0); };
     auto can_open = [&](std::size_t k) { return k == 0 || k == size || !joined[sequence[k]]; };
     auto attempt = [&](const std::string& label, std::vector<Length>& crowded) {
+        if (std::getenv("KNITFLOP_DEBUG")) {
+            std::cerr << "attempt " << label << " opened";
+            for (int count : opened) std::cerr << " " << count;
+            std::cerr << "\n";
+        }
         std::vector<Length> moved = origins();
         Length width = (high + opened_sites()) * row_template.site_width;
         auto placed_x = [&](std::size_t i, Length x) {

@@ -14,7 +14,7 @@ namespace knitflop {
 
 namespace {
 
-enum class Kind { node, cap, horizontal, vertical, via, base };
+enum class Kind { node, cap, horizontal, vertical, via, base, patch };
 
 // Layers of the grid: Metal1, Metal2 and the Via1 cuts between them
 enum Layer { metal1 = 1, metal2 = 2, cut = 3 };
@@ -222,6 +222,23 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         }
     }
 
+    // Add a Metal1 patch, as wide as a landing, between two tracks of a column that holds an
+    // upright landing. An upright landing stands closer than the space rule to a shape of its
+    // column one track over, and the vertical wire between them is narrower, so joining them
+    // with that wire would leave a notch. The patch fills the gap whole.
+    std::vector<std::vector<int>> patch(column_count, std::vector<int>(track_count, -1));
+    {
+        Length side = std::max(rules.via1 / 2 + rules.via1_enclosure, half);
+        for (int c = 0; c < column_count; ++c)
+            for (int t = 0; t + 1 < track_count; ++t) {
+                if (upright1[c][t] < 0 && upright1[c][t + 1] < 0) continue;
+                Length y0 = row.track_y(tracks_low + t) + half, y1 = row.track_y(tracks_low + t + 1) - half;
+                Element filler{Kind::patch, c, t, -1, {xs[c] - side, y0, xs[c] + side, y1}};
+                filler.allowed = elements[node[c][t]].allowed;
+                patch[c][t] = add(filler);
+            }
+    }
+
     // Fix the contact straps of diffusion pins
     std::vector<int> base_of(pins.size(), -1);
     for (std::size_t p = 0; p < pins.size(); ++p) {
@@ -284,6 +301,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         Near kind;
         int band, from, to, layer;
         bool upright = false;  // joined by the vertical Metal2 wire from level band to the next
+        int filler = -1;       // joined by this Metal1 patch
     };
     std::vector<std::vector<Neighbour>> near(elements.size());
     auto columns_of = [&](const Element& element) {
@@ -308,6 +326,24 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
     std::vector<int> order(elements.size());
     for (std::size_t e = 0; e < elements.size(); ++e) order[e] = static_cast<int>(e);
     std::sort(order.begin(), order.end(), [&](int one, int two) { return elements[one].box[0] < elements[two].box[0]; });
+    // Find the patch that joins an upright Metal1 landing to a shape one track over in its column
+    auto patch_between = [&](int one, int two) {
+        for (int turn = 0; turn < 2; ++turn) {
+            int landing = turn == 0 ? one : two, other = turn == 0 ? two : one;
+            const Element& mine = elements[landing];
+            if (mine.layer != metal1 || mine.column < 0 || mine.track < 0 || upright1[mine.column][mine.track] != landing) continue;
+            const Element& theirs = elements[other];
+            int band = theirs.kind == Kind::cap && theirs.column >= 0 && theirs.track >= 0 && upright1[theirs.column][theirs.track] == other
+                           ? (theirs.column == mine.column ? theirs.track : -1)
+                           : band_of(metal1, theirs.box[1], theirs.box[3]);
+            if (band != mine.track + 1 && band != mine.track - 1) continue;
+            int filler = patch[mine.column][std::min(band, mine.track)];
+            if (filler < 0) continue;
+            const Box& box = elements[filler].box;
+            if (theirs.box[2] > box[0] && theirs.box[0] < box[2]) return filler;
+        }
+        return -1;
+    };
     int pairs = 0;
     Length widest = std::max({rules.metal1_space, rules.metal2_space, rules.via1_space});
     for (std::size_t i = 0; i < order.size(); ++i) {
@@ -375,11 +411,24 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                     }
                 }
             }
+            if (link_one.kind == Near::hard && one.layer == metal1) {
+                int filler = patch_between(order[i], order[j]);
+                if (filler >= 0) {
+                    link_one = {order[j], Near::bridged, -1, -1, -1, metal1, false, filler};
+                    link_two = {order[i], Near::bridged, -1, -1, -1, metal1, false, filler};
+                }
+            }
             near[order[i]].push_back(link_one);
             near[order[j]].push_back(link_two);
             ++pairs;
         }
     }
+
+    // List for every shape the shapes it may never stand beside, whatever their nets
+    std::vector<std::vector<int>> hard_near(elements.size());
+    for (std::size_t e = 0; e < elements.size(); ++e)
+        for (const Neighbour& neighbour : near[e])
+            if (neighbour.kind == Near::hard) hard_near[e].push_back(neighbour.other);
 
     // Shapes beside another net's fixed strap are closed to every other net
     std::vector<std::set<int>> closed(elements.size());
@@ -667,9 +716,10 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             }
         }
     };
-    auto price = [&](int e, int net) {
-        return (base_cost(e) + history[e]) * (1.0 + pressure * crowd(e, net));
+    auto price_with = [&](int e, int net, int extra) {
+        return (base_cost(e) + history[e]) * (1.0 + pressure * (crowd(e, net) + extra));
     };
+    auto price = [&](int e, int net) { return price_with(e, net, 0); };
     auto choice_price = [&](int gate, int index, int net) {
         const Choice& choice = gates[gate].choices[index];
         double cost = price(choice.cap, net);
@@ -739,6 +789,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
     auto shapes_between = [&](const Neighbour& neighbour) {
         std::vector<int> shapes;
         bool lower = neighbour.layer == metal1;
+        if (neighbour.filler >= 0) return std::vector<int>{neighbour.filler};
         if (neighbour.upright) {
             shapes.push_back(lower ? vertical[neighbour.from][neighbour.band] : m2vertical[neighbour.from][neighbour.band]);
             shapes.push_back(lower ? node[neighbour.from][neighbour.band] : m2node[neighbour.from][neighbour.band]);
@@ -886,14 +937,29 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
     std::vector<int> searched;
     std::vector<char> aimed(elements.size(), 0);  // marks the targets of the search
 
+    // Count the shapes of the last few steps of a path that a new shape may not stand beside. The
+    // prices see only shapes already laid, so without this count a path crowds itself, as an
+    // upright Metal1 landing does with the node one track over in its column.
+    const int path_reach = 4;
+    std::vector<char> in_tree(elements.size(), 0);
+    std::vector<int> tree;
+    auto path_clashes = [&](int shape, int from) {
+        if (hard_near[shape].empty()) return 0;
+        int count = 0;
+        for (int at = from, step = 0; step < path_reach && at >= 0 && !in_tree[at]; ++step, at = path_from[at])
+            for (int other : hard_near[shape])
+                count += other == at || other == landing1_of[at] || other == landing_of[at];
+        return count;
+    };
+
     // Grow one net's tree: from its run or first terminal, join the nearest terminal each time
     auto route_net = [&](int net) -> bool {
         NetPlan& plan = plans[net];
         for (int e : own_touched) own_users[e] = 0;
         own_touched.clear();
         routing = net;
-        std::vector<char> in_tree(elements.size(), 0);
-        std::vector<int> tree;
+        for (int e : tree) in_tree[e] = 0;
+        tree.clear();
         auto add_tree = [&](int e) {
             if (!in_tree[e]) { in_tree[e] = 1; tree.push_back(e); occupy(net, e); }
         };
@@ -959,20 +1025,24 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                 auto hit = aimed[e] ? target.find(e) : target.end();
                 if (hit != target.end() && (!in_tree[e] || hit->second.first >= 0)) {
                     double finish = distance_so_far;
-                    if (hit->second.first >= 0) finish += choice_price(hit->second.first, hit->second.second, net);
+                    if (hit->second.first >= 0) {
+                        int contact = gates[hit->second.first].choices[hit->second.second].cap;
+                        finish += choice_price(hit->second.first, hit->second.second, net) +
+                                  (base_cost(contact) + history[contact]) * pressure * path_clashes(contact, e);
+                    }
                     if (finish < reached_cost) { reached_cost = finish; reached = e; }
                 }
                 for (int other : elements[e].neighbours) {
                     if (!usable(other, net)) continue;
                     int landing = -1, landing2 = -1;
-                    double step = price(other, net);
+                    double step = price_with(other, net, path_clashes(other, e));
                     if (elements[other].kind == Kind::via) {
                         // Take the cheaper of the flat and the upright landing on each layer
                         int c = site_column[elements[other].column], t = elements[other].track;
                         double best_lower = 1e300;
                         for (int option : {caps[c][t], upright1[c][t]}) {
                             if (option < 0 || !usable(option, net)) continue;
-                            double option_price = price(option, net);
+                            double option_price = price_with(option, net, path_clashes(option, e));
                             if (option_price < best_lower) { best_lower = option_price; landing = option; }
                         }
                         if (landing < 0) continue;
@@ -980,7 +1050,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                         for (int option : {m2cap[elements[other].column][elements[other].upper],
                                            m2upright[elements[other].column][elements[other].upper]}) {
                             if (option < 0 || !usable(option, net)) continue;
-                            double option_price = price(option, net);
+                            double option_price = price_with(option, net, path_clashes(option, e));
                             if (option_price < best_landing) { best_landing = option_price; landing2 = option; }
                         }
                         if (landing2 < 0) continue;
@@ -1085,7 +1155,37 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         return span_a != span_b ? span_a > span_b : a < b;
     });
 
+    // Keep a copy of the routing of a list of nets, and lay such a copy back
+    struct Saved {
+        std::vector<int> nets;
+        std::vector<std::vector<int>> owned;
+        std::vector<std::vector<int>> chosen;
+        std::vector<int> run;
+    };
+    auto save_nets = [&](const std::vector<int>& nets) {
+        Saved saved{nets, {}, {}, {}};
+        for (int net : nets) {
+            saved.owned.push_back(owned[net]);
+            saved.chosen.emplace_back();
+            for (int g : plans[net].gate_list) saved.chosen.back().push_back(chosen[g]);
+            saved.run.push_back(run_of[net]);
+        }
+        return saved;
+    };
+    auto restore_nets = [&](const Saved& saved) {
+        for (int net : saved.nets) release(net);
+        for (std::size_t i = 0; i < saved.nets.size(); ++i) {
+            int net = saved.nets[i];
+            for (int e : saved.owned[i]) occupy(net, e);
+            for (std::size_t g = 0; g < plans[net].gate_list.size(); ++g) chosen[plans[net].gate_list[g]] = saved.chosen[i][g];
+            run_of[net] = saved.run[i];
+            if (run_of[net] >= 0)
+                for (int e : plans[net].keep[run_of[net]]) ++kept_clear[e];
+        }
+    };
+
     int iteration = 0, overused = -1, best_overused = -1, best_round = 0;
+    Saved best_routing;
     const bool debug = std::getenv("KNITFLOP_DEBUG") != nullptr;
     const int patience = 40;
     for (iteration = 1; iteration <= iterations; ++iteration) {
@@ -1151,11 +1251,19 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         if (best_overused < 0 || overused < best_overused) {
             best_overused = overused;
             best_round = iteration;
+            best_routing = save_nets(net_order);
         } else if (iteration - best_round >= patience) {
             break;
         }
         pressure *= 1.3;
     }
+    // Go back to the round with the fewest conflicts
+    if (overused > 0 && best_overused >= 0 && best_overused < overused) {
+        restore_nets(best_routing);
+        overused = best_overused;
+        if (debug) std::cerr << "back to round " << best_round << " with " << overused << " conflicts\n";
+    }
+
     // Repair a few conflicts left by the negotiation: route each net in conflict again with every
     // shape in use priced far above any wire, and keep the new route only where fewer conflicts are
     // left, for a counted number of passes
@@ -1178,21 +1286,21 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         }
         return count;
     };
-    const int repair_passes = 4, repair_limit = 40;
-    int repaired = 0, repair_pass = 0;
+    const int repair_passes = 4, repair_limit = 80, repair_rounds = 40;
+    const double repair_pressure = 1e4;
+    const Length repair_window = 2 * row_template.site_width;
+    int repaired = 0, repair_pass = 0, regrouped = 0;
     if (overused > 0 && overused <= repair_limit) {
         std::vector<char> net_bad;
         double negotiated = pressure;
         pressure = 1e6;
         int before = conflicts_now(net_bad);
         for (repair_pass = 0; repair_pass < repair_passes && before > 0; ++repair_pass) {
+            // Route each net in conflict again alone
             std::vector<char> bad = net_bad;
             for (int net : net_order) {
                 if (!bad[net]) continue;
-                std::vector<int> old_owned = owned[net];
-                std::vector<int> old_chosen;
-                for (int g : plans[net].gate_list) old_chosen.push_back(chosen[g]);
-                int old_run = run_of[net];
+                Saved old = save_nets({net});
                 release(net);
                 bool done = route_net(net);
                 std::vector<char> now_bad;
@@ -1202,20 +1310,77 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                     before = after;
                     continue;
                 }
-                release(net);
-                for (int e : old_owned) occupy(net, e);
-                for (std::size_t g = 0; g < plans[net].gate_list.size(); ++g) chosen[plans[net].gate_list[g]] = old_chosen[g];
-                run_of[net] = old_run;
-                if (old_run >= 0)
-                    for (int e : plans[net].keep[old_run]) ++kept_clear[e];
+                restore_nets(old);
             }
+            before = conflicts_now(net_bad);
+            if (before == 0) break;
+
+            // Gather the nets in conflict and every net with a shape near a conflict
+            std::vector<std::pair<Length, Length>> spots;
+            for (std::size_t e = 0; e < elements.size(); ++e)
+                if (!users[e].empty() && in_conflict(static_cast<int>(e))) spots.push_back({elements[e].box[0], elements[e].box[2]});
+            for (std::size_t g = 0; g < gates.size(); ++g)
+                if (net_bad[gates[g].net] && chosen[g] >= 0) spots.push_back({gates[g].x, gates[g].x});
+            std::vector<char> in_group = net_bad;
+            for (int net : net_order) {
+                for (int e = 0; !in_group[net] && e < static_cast<int>(owned[net].size()); ++e) {
+                    const Box& box = elements[owned[net][e]].box;
+                    for (auto [spot_low, spot_high] : spots)
+                        if (overlaps_x(box, spot_low - repair_window, spot_high + repair_window)) { in_group[net] = 1; break; }
+                }
+            }
+            std::vector<int> group;
+            for (int net : net_order)
+                if (in_group[net]) group.push_back(net);
+
+            // Negotiate again among the group alone, the other nets staying where they are, and
+            // keep the round with the fewest conflicts
+            Saved best = save_nets(group);
+            int best_count = before;
+            pressure = repair_pressure;
+            for (int turn = 0; turn < repair_rounds && best_count > 0; ++turn) {
+                bool done = true;
+                for (int net : group) {
+                    release(net);
+                    done = done && route_net(net);
+                }
+                if (!done) break;
+                std::vector<char> now_bad;
+                int after = conflicts_now(now_bad);
+                if (debug && (turn % 10 == 0 || after < best_count))
+                    std::cerr << "repair group of " << group.size() << " nets, round " << turn << ": " << after << " conflicts\n";
+                if (after < best_count) {
+                    best_count = after;
+                    best = save_nets(group);
+                }
+                for (std::size_t e = 0; e < elements.size(); ++e)
+                    if (!users[e].empty() && in_conflict(static_cast<int>(e))) history[e] += base_cost(static_cast<int>(e));
+                pressure *= 1.3;
+            }
+            pressure = 1e6;
+            restore_nets(best);
+            if (best_count < before) ++regrouped;
+            else break;
             before = conflicts_now(net_bad);
         }
         pressure = negotiated;
         overused = conflicts_now(net_bad);
-        if (std::getenv("KNITFLOP_DEBUG"))
-            std::cerr << "repair: " << repaired << " nets routed again in " << repair_pass << " passes, " << overused
-                      << " conflicts left\n";
+        if (debug)
+            std::cerr << "repair: " << repaired << " nets and " << regrouped << " groups routed again in " << repair_pass
+                      << " passes, " << overused << " conflicts left\n";
+        for (std::size_t e = 0; debug && e < elements.size(); ++e) {
+            if (users[e].empty() || !in_conflict(static_cast<int>(e))) continue;
+            std::cerr << "left " << static_cast<int>(elements[e].kind) << " layer " << elements[e].layer << " x " << elements[e].box[0] << ".."
+                      << elements[e].box[2] << " y " << elements[e].box[1] << ".." << elements[e].box[3] << " kept " << kept_clear[e] << " users";
+            for (int user : users[e]) std::cerr << " " << names[user];
+            std::cerr << " near:";
+            for (const Neighbour& neighbour : near[e])
+                for (int user : users[neighbour.other])
+                    std::cerr << " [" << static_cast<int>(elements[neighbour.other].kind) << " " << names[user] << " "
+                              << static_cast<int>(neighbour.kind) << " x " << elements[neighbour.other].box[0] << " y "
+                              << elements[neighbour.other].box[1] << "]";
+            std::cerr << "\n";
+        }
     }
 
     std::vector<Length> small_places;
@@ -1232,7 +1397,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             std::vector<int> current = owned[net];
             for (int e : current) {
                 for (const Neighbour& neighbour : near[e]) {
-                    if ((neighbour.from == neighbour.to && !neighbour.upright) || !bridges_own(neighbour, net)) continue;
+                    if ((neighbour.from == neighbour.to && !neighbour.upright && neighbour.filler < 0) || !bridges_own(neighbour, net)) continue;
                     for (int between : shapes_between(neighbour)) {
                         if (owns[net][between]) continue;
                         if (!free_for(between, net)) {
@@ -1356,7 +1521,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                    {"metal2_shapes", route.metal2.size()}, {"pin_access_points", access_points},
                    {"free_metal2_tracks", free_tracks},
                    {"metal_elements", route.elements}, {"grown", grown}, {"grown_in_rounds", grown_in_rounds},
-                   {"repaired_nets", repaired}, {"repair_passes", repair_pass},
+                   {"repaired_nets", repaired}, {"repaired_groups", regrouped}, {"repair_passes", repair_pass},
                    {"seconds", seconds},
                    {"variables", contact_stats.value("variables", 0)}, {"assertions", contact_stats.value("assertions", 0)},
                    {"rlimit_used", contact_stats.value("rlimit_used", std::uint64_t{0})},
