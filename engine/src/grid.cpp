@@ -1275,6 +1275,16 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             ++count;
             for (int user : users[e]) net_bad[user] = 1;
         }
+
+        // Mark too the ports whose pin keeps clear a shape in use, since moving the pin may end the conflict
+        for (int net = 1; net <= signals; ++net) {
+            if (run_of[net] < 0) continue;
+            for (int e : plans[net].keep[run_of[net]])
+                if (!users[e].empty()) {
+                    net_bad[net] = 1;
+                    break;
+                }
+        }
         for (std::size_t g = 0; g < gates.size(); ++g) {
             auto found = poly_clash.find({static_cast<int>(g), chosen[g]});
             if (found == poly_clash.end()) continue;
