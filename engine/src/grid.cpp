@@ -1188,6 +1188,11 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
     Saved best_routing;
     const bool debug = std::getenv("KNITFLOP_DEBUG") != nullptr;
     const int patience = 40;
+
+    // An attempt whose fewest conflicts stay above this count does not route, so it stops sooner.
+    // Its conflicts still guide the widening.
+    const int far_conflicts = 320, far_patience = 15;
+    auto patience_now = [&]() { return best_overused > far_conflicts ? far_patience : patience; };
     for (iteration = 1; iteration <= iterations; ++iteration) {
         for (int net : net_order) {
             release(net);
@@ -1195,7 +1200,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         }
 
         // Count shapes in conflict and price them for the next round
-        bool last = iteration == iterations || (best_overused >= 0 && iteration - best_round >= patience);
+        bool last = iteration == iterations || (best_overused >= 0 && iteration - best_round >= patience_now());
         overused = 0;
         int shared_shape = 0, same_net_close = 0, other_net_close = 0;
         for (std::size_t e = 0; debug && e < elements.size(); ++e) {
@@ -1252,7 +1257,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             best_overused = overused;
             best_round = iteration;
             best_routing = save_nets(net_order);
-        } else if (iteration - best_round >= patience) {
+        } else if (iteration - best_round >= patience_now()) {
             break;
         }
         pressure *= 1.3;
