@@ -1269,9 +1269,10 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         if (debug) std::cerr << "back to round " << best_round << " with " << overused << " conflicts\n";
     }
 
-    // Repair a few conflicts left by the negotiation: route each net in conflict again with every
-    // shape in use priced far above any wire, and keep the new route only where fewer conflicts are
-    // left, for a counted number of passes
+    // Repair a few conflicts left by the negotiation, for a counted number of passes. Each pass
+    // routes each net in conflict again alone, with every shape in use priced far above any wire,
+    // then negotiates again among the nets near the conflicts for a counted number of rounds. A
+    // change is kept only where fewer conflicts are left.
     auto conflicts_now = [&](std::vector<char>& net_bad) {
         int count = 0;
         net_bad.assign(names.size(), 0);
