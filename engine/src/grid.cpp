@@ -7,6 +7,7 @@
 #include <functional>
 #include <iostream>
 #include <queue>
+#include <tuple>
 
 #include "grid.hpp"
 
@@ -872,9 +873,17 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             for (int e : metal) piece_of[e] = -1;
             for (std::vector<int>& members : pieces) {
                 for (int attempt = 0; attempt < 8; ++attempt) {
+                    // Skip the exact union when the wires along tracks, which never overlap one
+                    // another, hold the least area by themselves
                     std::vector<Box> boxes;
-                    for (int e : members) boxes.push_back(elements[e].box);
-                    if (union_area(boxes) >= least_area) break;
+                    double along = 0;
+                    for (int e : members) {
+                        const Box& box = elements[e].box;
+                        boxes.push_back(box);
+                        if (elements[e].kind == Kind::horizontal)
+                            along += static_cast<double>(box[2] - box[0]) * static_cast<double>(box[3] - box[1]);
+                    }
+                    if (along >= least_area || union_area(boxes) >= least_area) break;
 
                     // List the growths from each node: along its track, else up or down its column
                     double best = 1e300;
@@ -952,6 +961,36 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         return count;
     };
 
+    // Centre lines of the shapes, for the A* bound of a search: every step costs at least its
+    // base price, which is the length along a track and 600 per track pitch up or down
+    std::vector<Length> centre_x0(elements.size()), centre_x1(elements.size()), centre_y0(elements.size()), centre_y1(elements.size());
+    for (std::size_t e = 0; e < elements.size(); ++e) {
+        const Element& element = elements[e];
+        Length x = (element.box[0] + element.box[2]) / 2, y = (element.box[1] + element.box[3]) / 2;
+        centre_x0[e] = centre_x1[e] = x;
+        centre_y0[e] = centre_y1[e] = y;
+        if (element.kind == Kind::horizontal) {
+            centre_x0[e] = element.box[0];
+            centre_x1[e] = element.box[2];
+        } else if (element.kind == Kind::vertical) {
+            centre_y0[e] = element.box[1];
+            centre_y1[e] = element.box[3];
+        } else if (element.kind == Kind::base && element.track >= 0) {
+            centre_y0[e] = centre_y1[e] = row.track_y(tracks_low + element.track);
+        }
+    }
+    const double climb = 600.0 / static_cast<double>(row.track_pitch);
+    std::vector<std::pair<Length, Length>> goals;
+    auto bound = [&](int e) {
+        double best = 1e300;
+        for (auto [x, y] : goals) {
+            Length dx = std::max<Length>(0, std::max(centre_x0[e] - x, x - centre_x1[e]));
+            Length dy = std::max<Length>(0, std::max(centre_y0[e] - y, y - centre_y1[e]));
+            best = std::min(best, static_cast<double>(dx) + climb * static_cast<double>(dy));
+        }
+        return best;
+    };
+
     // Grow one net's tree: from its run or first terminal, join the nearest terminal each time
     auto route_net = [&](int net) -> bool {
         NetPlan& plan = plans[net];
@@ -995,7 +1034,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
             if (pending_nodes.empty() && pending_gates.empty()) break;
             for (int e : searched) { path_cost[e] = 1e300; path_from[e] = -1; landing_of[e] = -1; landing1_of[e] = -1; }
             searched.clear();
-            using Entry = std::pair<double, int>;
+            using Entry = std::tuple<double, double, int>;  // bound, price so far, shape
             std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> queue;
             std::map<int, std::pair<int, int>> target;  // node -> (gate or -1, choice)
             for (int n : pending_nodes) target[n] = {-1, -1};
@@ -1003,25 +1042,29 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                 for (int i : open_choices(g, net)) target.emplace(gates[g].choices[i].node, std::make_pair(g, i));
 
             // A gate-only net starts from any contact of its first gate
+            std::vector<int> starts;
             if (tree.empty()) {
                 int g = pending_gates.front();
                 for (int i : open_choices(g, net)) {
                     int n = gates[g].choices[i].node;
                     double start = choice_price(g, i, net) + price(n, net);
-                    if (start < path_cost[n]) { path_cost[n] = start; searched.push_back(n); queue.push({start, n}); }
+                    if (start < path_cost[n]) { path_cost[n] = start; searched.push_back(n); starts.push_back(n); }
                 }
                 pending_gates.erase(pending_gates.begin());
                 for (std::size_t i = 0; i < gates[g].choices.size(); ++i) target.erase(gates[g].choices[i].node);
             }
             for (auto& [n, owner] : target) aimed[n] = 1;
-            for (int e : tree) { path_cost[e] = 0; searched.push_back(e); queue.push({0.0, e}); }
+            goals.clear();
+            for (auto& [n, owner] : target) goals.push_back({centre_x0[n], centre_y0[n]});
+            for (int n : starts) queue.push({path_cost[n] + bound(n), path_cost[n], n});
+            for (int e : tree) { path_cost[e] = 0; searched.push_back(e); queue.push({bound(e), 0.0, e}); }
             int reached = -1;
             double reached_cost = 1e300;
             while (!queue.empty()) {
-                auto [distance_so_far, e] = queue.top();
+                auto [least, distance_so_far, e] = queue.top();
                 queue.pop();
                 if (distance_so_far > path_cost[e]) continue;
-                if (distance_so_far >= reached_cost) break;
+                if (least >= reached_cost) break;
                 auto hit = aimed[e] ? target.find(e) : target.end();
                 if (hit != target.end() && (!in_tree[e] || hit->second.first >= 0)) {
                     double finish = distance_so_far;
@@ -1062,7 +1105,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                         path_from[other] = e;
                         landing_of[other] = landing2;
                         landing1_of[other] = landing;
-                        queue.push({path_cost[other], other});
+                        queue.push({path_cost[other] + bound(other), path_cost[other], other});
                     }
                 }
             }
