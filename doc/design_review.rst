@@ -204,19 +204,20 @@ Review of the first drawn cell
      - The first cell sits 2 % under its TMR area bar, mostly from diffusion breaks
        and routing spread, which leaves the larger cells no margin.
      - high
-     - Not fixed. Diffusion is now shared across width steps, which brings the
-       breaks down to 19, but with the 5 um keep-apart distance the routable cell
-       is 120 sites, over its bar.
+     - Partly fixed. Diffusion is shared across width steps (19 breaks), the chain
+       keeps the passing nets light before it narrows the placement, and the router
+       repairs its last conflicts, so the cell routes at 93 sites, 7 % under its bar.
+       It is still over the 75 sites that the routable-cell issue sets.
      - The area rows, judged on the LEF size by ``scripts/cell_area.py`` in
-       ``make test``, and the pending rows ``knitflop:spec:area_dfrbp_below_tmr``,
-       ``plan:figure:width:knitflop_dfrbp_1`` and
-       ``plan:engine:routed_width_not_proved``.
+       ``make test``, and the pending rows ``plan:figure:width:knitflop_dfrbp_1``,
+       ``plan:engine:routed_width_not_proved`` and
+       ``plan:engine:placement_width_least``.
    * - 21
      - The engine takes minutes per cell, so each engine fault that re-solves
        every cell costs far more than its budget.
      - medium
      - Not fixed. The chain takes about a second, but the routing attempts take
-       about 480 s of CPU. The fault builds draw their cells in parallel.
+       about 290 s of CPU. The fault builds draw their cells in parallel.
      - The engine's printed solve statistics, the CPU time that each build step
        prints, and the pending row ``plan:figure:engine_cpu:knitflop_dfrbp_1``.
 

@@ -82,10 +82,10 @@ The engine reads a cell problem (its primitives and their devices, ports, keep-a
 | Level | Solves | With |
 |---|---|---|
 | primitive | order, orientation and slot of each device, diffusion sharing, gate positions, keep-apart pairs inside the primitive | z3, least width then fewest diffusion breaks, both proved for the placement alone, then the most gates of one net on a straight poly and the most edges a neighbour can share |
-| cell | order and flip of the primitives, sharing across their edges, keep-apart reach between them | exact dynamic programming over the primitives placed so far, the last one and the distance back to each keep-apart diffusion; fewest nets passing over one primitive, then least width, then shortest crossing length, then fewest breaks |
-| routing | gate contact places and tracks with z3, then every wire on a grid of Metal1 tracks and columns and Metal2 above them, and a pin for each port | negotiated congestion for a counted number of rounds, with Via1 landings flat or upright and pieces below the least area grown inside the negotiation, then a counted repair of the last conflicts; widening opens the breaks nearest to the shapes left in conflict, then 24 tries close sites again |
+| cell | order and flip of the primitives, sharing across their edges, keep-apart reach between them | exact dynamic programming over the primitives placed so far, the last one and the distance back to each keep-apart diffusion; fewest nets passing over one primitive, then least passing length (the nets passing over each primitive times its width, summed), then least width, then shortest crossing length, then fewest breaks |
+| routing | gate contact places and tracks with z3, then every wire on a grid of Metal1 tracks and columns and Metal2 above them, and a pin for each port | negotiated congestion for a counted number of rounds with an A* bound on each path search, Via1 landings flat or upright, Metal1 patches that join an upright landing to the next track of its column, and pieces below the least area grown inside the negotiation; an attempt whose conflicts stay in the hundreds stops early; from the round with the fewest conflicts, a counted repair routes each net in conflict again and then negotiates the nets near the conflicts alone; widening opens the breaks nearest to the shapes left in conflict, then 24 tries close sites again |
 
-The programme at the cell level keeps two chains of equal width apart when they leave a keep-apart partner at different distances, so the width it returns is least for the chosen primitives with every keep-apart reach held. The ctest keep_apart_chain compares it with a search over every order and flip.
+The programme at the cell level keeps two chains of equal width apart when they leave a keep-apart partner at different distances, so the width it returns is least among the chains of least passing length, with every keep-apart reach held. A chain of least width puts more nets over each primitive, and the router then opens more sites than the placement saved. The ctest keep_apart_chain compares it with a search over every order and flip.
 
 The primitive level also solves the primitive's own Metal1 routing, but only as a guide. It keeps that guide where it holds at the proved width and break count, and otherwise places the primitive without it, since the cell's router does the real routing.
 
@@ -105,7 +105,7 @@ Every z3 solve runs under one resource limit (rlimit, a count) and a fixed seed,
 | 3 | undecided |
 | 4 | resource limit reached; nothing is written |
 
-The plan asks for z3 at the cell level and for at least three quarters of the platform's vertical Metal2 tracks free over each cell. Neither holds for this flip-flop. The z3 forms of the cell level did not prove the least width within the CI budget. Five to eight nets pass over most points of the cell, while the middle of a primitive leaves about four Metal1 tracks beside its gate contacts, so horizontal Metal2 runs over nearly the whole width. The LEF gives every Metal2 shape as an obstruction at its drawn size. signoff/pending lists both, with gate poly that never jumps between columns.
+The plan asks for z3 at the cell level and for at least three quarters of the platform's vertical Metal2 tracks free over each cell. Neither holds for this flip-flop. The z3 forms of the cell level did not prove the least width within the CI budget. Five to seven nets pass over most points of the cell, while the middle of a primitive leaves about four Metal1 tracks beside its gate contacts, so horizontal Metal2 runs over nearly the whole width. The LEF gives every Metal2 shape as an obstruction at its drawn size. signoff/pending lists both, with gate poly that never jumps between columns.
 
 ## Cells
 
@@ -117,9 +117,9 @@ The plan asks for z3 at the cell level and for at least three quarters of the pl
 
 | Cell | Width (um) | Sites | Area (um2) | Area over sg13g2_dfrbp_1 |
 |---|---|---|---|---|
-| knitflop_dfrbp_1 | 57.60 | 120, of which 72 are placement | 217.73 | 4.14 |
+| knitflop_dfrbp_1 | 44.64 | 93, of which 85 are placement | 168.74 | 3.21 |
 
-The area lies 20% over the locked bar of three kit flip-flops and a voter (181.44 um2), and signoff/pending holds that row open. The placement has 19 diffusion breaks, and the router opens 48 more sites before it settles. Every signal pin has three to five access points in each of the 28 placements of the pin access check, and the smoke route ends with no violation.
+The area lies 7% under the locked bar of three kit flip-flops and a voter (181.44 um2). The placement has 19 diffusion breaks, and the router opens 8 more sites before it settles. Every signal pin has three to five access points in each of the 28 placements of the pin access check, and the smoke route ends with no violation.
 
 ## Repository layout
 
