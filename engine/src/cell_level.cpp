@@ -434,7 +434,9 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
     solution.stats["seconds"] = std::chrono::duration<double>(std::chrono::steady_clock::now() - start_time).count();
     solution.stats["sites"] = solution.width / row_template.site_width;
     solution.stats["breaks"] = solution.breaks;
-    solution.stats["breaks_proved"] = true;
+    // Shared junctions are the chain's last key, so the break count is least only among the chains
+    // that tie on every earlier key
+    solution.stats["breaks_least_among_tied_chains"] = true;
     return solution;
 }
 

@@ -119,7 +119,7 @@ int run(int argc, char** argv) {
     if (std::rename(partial.c_str(), out_path.c_str()) != 0) fail(bad_input, "cannot write " + out_path);
     std::cout << "knitflop_engine: " << problem.cell << ": width " << cell.width / 1000.0 << " um ("
               << cell.stats["sites"] << " sites; placement " << cell.stats["placement_sites"]
-              << " sites, proved least for its passing length), breaks " << cell.breaks << " (proved), Metal2 jumpers "
+              << " sites, proved least for its passing length), breaks " << cell.breaks << " (least among tied chains), Metal2 jumpers "
               << cell.route.jumpers << ", rlimit used " << budget.used << " of " << budget.limit << "\n";
     return solved;
 }
