@@ -1227,6 +1227,21 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         }
     };
 
+    // Print a shape in conflict with its users and the users near it
+    auto print_conflict = [&](const char* label, int e) {
+        std::cerr << label << " " << static_cast<int>(elements[e].kind) << " layer " << elements[e].layer << " x " << elements[e].box[0]
+                  << ".." << elements[e].box[2] << " y " << elements[e].box[1] << ".." << elements[e].box[3] << " kept "
+                  << kept_clear[e] << " users";
+        for (int user : users[e]) std::cerr << " " << names[user];
+        std::cerr << " near:";
+        for (const Neighbour& neighbour : near[e])
+            for (int user : users[neighbour.other])
+                std::cerr << " [" << static_cast<int>(elements[neighbour.other].kind) << " " << names[user] << " "
+                          << static_cast<int>(neighbour.kind) << " x " << elements[neighbour.other].box[0] << " y "
+                          << elements[neighbour.other].box[1] << "]";
+        std::cerr << "\n";
+    };
+
     int iteration = 0, overused = -1, best_overused = -1, best_round = 0;
     Saved best_routing;
     const bool debug = std::getenv("KNITFLOP_DEBUG") != nullptr;
@@ -1261,18 +1276,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
         for (std::size_t e = 0; e < elements.size(); ++e) {
             if (users[e].empty()) continue;
             bool bad = in_conflict(static_cast<int>(e));
-            if (bad && std::getenv("KNITFLOP_DEBUG") && last && overused < 40) {
-                std::cerr << "conflict " << static_cast<int>(elements[e].kind) << " x " << elements[e].box[0] << ".." << elements[e].box[2]
-                          << " y " << elements[e].box[1] << ".." << elements[e].box[3] << " users";
-                for (int user : users[e]) std::cerr << " " << names[user];
-                std::cerr << " near:";
-                for (const Neighbour& neighbour : near[e])
-                    for (int user : users[neighbour.other])
-                        std::cerr << " [" << static_cast<int>(elements[neighbour.other].kind) << " " << names[user] << " "
-                                  << static_cast<int>(neighbour.kind) << " x " << elements[neighbour.other].box[0] << " y "
-                                  << elements[neighbour.other].box[1] << "]";
-                std::cerr << "\n";
-            }
+            if (bad && std::getenv("KNITFLOP_DEBUG") && last && overused < 40) print_conflict("conflict", static_cast<int>(e));
             if (bad) {
                 ++overused;
                 history[e] += base_cost(static_cast<int>(e));
@@ -1429,16 +1433,7 @@ GridRoute route_grid(const Problem& problem, const Rules& rules, const Row& row,
                       << " passes, " << overused << " conflicts left\n";
         for (std::size_t e = 0; debug && e < elements.size(); ++e) {
             if (users[e].empty() || !in_conflict(static_cast<int>(e))) continue;
-            std::cerr << "left " << static_cast<int>(elements[e].kind) << " layer " << elements[e].layer << " x " << elements[e].box[0] << ".."
-                      << elements[e].box[2] << " y " << elements[e].box[1] << ".." << elements[e].box[3] << " kept " << kept_clear[e] << " users";
-            for (int user : users[e]) std::cerr << " " << names[user];
-            std::cerr << " near:";
-            for (const Neighbour& neighbour : near[e])
-                for (int user : users[neighbour.other])
-                    std::cerr << " [" << static_cast<int>(elements[neighbour.other].kind) << " " << names[user] << " "
-                              << static_cast<int>(neighbour.kind) << " x " << elements[neighbour.other].box[0] << " y "
-                              << elements[neighbour.other].box[1] << "]";
-            std::cerr << "\n";
+            print_conflict("left", static_cast<int>(e));
         }
     }
 
