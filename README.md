@@ -48,7 +48,7 @@ A cell counts only when a block router reaches it. Two OpenROAD checks on the st
 
 The track count, scripts/metal2_tracks.py, counts the platform's vertical Metal2 tracks that cross a cell clear of its Metal2, at each site phase and mirror. The plan asks for three quarters. `make tracks` writes the table, and the Python tests hold the library's figure as an expected failure while signoff/pending lists it.
 
-The area check, scripts/cell_area.py, judges each cell's LEF SIZE against the area rows of the locked limits. It stands in for signoff's area row, which measures the layout's bounding box, including the well, ties and rails that a row cell draws past its edge. Like signoff, it reports a missed row that signoff/pending holds as open, and it fails when a pending row names a row that is met.
+The area check, scripts/cell_area.py, judges each cell's LEF SIZE against the area rows of the locked limits. It stands in for signoff's area row, which measures the layout's bounding box, including the well, ties and rails that a row cell draws past its edge. Like signoff, it reports a missed row that signoff/pending holds as open, and it fails when a pending row names a row that is met, unless that row's reason starts with 'tool:'.
 
 signoff/pending lists every figure that is not met yet and every planned cell, study and fault that is not built yet, one row each with its reason.
 
@@ -119,7 +119,7 @@ The plan asks for z3 at the cell level and for at least three quarters of the pl
 |---|---|---|---|---|
 | knitflop_dfrbp_1 | 44.64 | 93, of which 85 are placement | 168.74 | 3.21 |
 
-The area lies 7% under the locked bar of three kit flip-flops and a voter (181.44 um2). The placement has 19 diffusion breaks, and the router opens 8 more sites before it settles. Every signal pin has three to five access points in each of the 28 placements of the pin access check, and the smoke route ends with no violation.
+The area by the LEF size lies 7% under the locked bar of three kit flip-flops and a voter (181.44 um2). signoff still reports that row open, since it measures the bounding box, and signoff/pending holds it as a tool row. The placement has 19 diffusion breaks, and the router opens 8 more sites before it settles. Every signal pin has three to five access points in each of the 28 placements of the pin access check, and the smoke route ends with no violation.
 
 ## Repository layout
 
