@@ -1,0 +1,241 @@
+// Grid router state shared by its steps
+
+#pragma once
+
+#include <chrono>
+#include <map>
+#include <set>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "grid.hpp"
+
+namespace knitflop::router {
+
+enum class Kind { node, cap, horizontal, vertical, via, base, patch };
+
+// Layers of the grid: Metal1, Metal2 and the Via1 cuts between them
+enum Layer { metal1 = 1, metal2 = 2, cut = 3 };
+
+struct Element {
+    Kind kind;
+    int column = -1, track = -1, upper = -1;
+    Box box;
+    int layer = metal1;
+    int fixed = -1;  // net of a fixed element
+    std::vector<int> allowed;
+    std::vector<int> neighbours;
+};
+
+// Classify every pair of shapes closer than the space rule
+//   touching: they merge, so one net may own both
+//   bridged: one net may own both once the horizontal wires between them on one track are
+//   filled, or for Metal2 shapes of one column, the vertical wire between two levels
+//   hard: never both used, whatever their nets
+enum class Near { touching, bridged, hard };
+struct Neighbour {
+    int other;
+    Near kind;
+    int band, from, to, layer;
+    bool upright = false;  // joined by the vertical Metal2 wire from level band to the next
+    int filler = -1;       // joined by this Metal1 patch
+};
+
+// Gate contacts: pins of one gate line share a contact; each choice is a place and a track
+struct Choice {
+    int step, track, node, cap;
+};
+struct Gate {
+    std::vector<int> pins;
+    int net;
+    Length x;
+    std::vector<Choice> choices;
+    std::vector<bool> pmos;
+};
+
+// Terminals of each net: diffusion nodes, gates, and for ports a pin run
+struct NetPlan {
+    std::vector<int> diffusion;  // nodes
+    std::vector<int> gate_list;
+    bool port = false;
+    std::vector<std::vector<int>> runs;  // elements of each candidate pin run
+    std::vector<std::vector<int>> keep;  // Metal2 shapes each run keeps clear
+    std::vector<std::pair<Length, Length>> access;  // aligned stretch of via centres of each run
+};
+
+// Keep a copy of the routing of a list of nets, and lay such a copy back
+struct Saved {
+    std::vector<int> nets;
+    std::vector<std::vector<int>> owned;
+    std::vector<std::vector<int>> chosen;
+    std::vector<int> run;
+};
+
+double distance(const Box& one, const Box& two);
+bool overlaps_x(const Box& box, Length low, Length high);
+
+// One routing attempt of a placed cell, whose steps route_grid runs in turn
+struct Router {
+    Router(const Problem& problem, const Rules& rules, const Row& row, const Template& row_template, Budget& budget,
+           const std::vector<Pin>& pins, const std::vector<Box>& diffusion, Length width, const std::string& name,
+           std::vector<Length>* crowded);
+
+    // Inputs
+    const Problem& problem;
+    const Rules& rules;
+    const Row& row;
+    const Template& row_template;
+    Budget& budget;
+    const std::vector<Pin>& pins;
+    const std::vector<Box>& diffusion;
+    const Length width;
+    const std::string& name;
+    std::vector<Length>* crowded;
+
+    std::chrono::steady_clock::time_point start_time;
+    const Length half, cap, strap, shift;
+    const Length half2, cap2;  // Metal2 half width and landing reach
+    const bool debug;
+
+    // Routing grid, in routing_grid.cpp
+    void number_nets();
+    void collect_columns();
+    std::vector<int> allowed_at(const Box& box) const;
+    int add(Element element);
+    void build_elements();
+    void link(int one, int two);
+    void link_neighbours();
+    std::pair<int, int> columns_of(const Element& element) const;
+    int band_of(int layer, Length y0, Length y1) const;
+    int wire_at(int layer, int column, int band) const;
+    int patch_between(int one, int two) const;
+    void classify_near();
+    void tabulate_usable();
+    bool usable(int e, int net) const { return net <= signals && open_to[static_cast<std::size_t>(e) * stride + net] != 0; }
+
+    std::vector<std::string> names;
+    std::map<std::string, int> net_index;
+    int signals = 0;
+    std::vector<Length> xs;
+    std::map<Length, int> column_of;
+    int tracks_low = 0, tracks_high = 0, track_count = 0, column_count = 0;
+    std::vector<std::pair<Length, Length>> reach;
+    std::vector<Element> elements;
+    std::vector<std::vector<int>> node, caps, horizontal, vertical;
+    std::vector<Length> site_x;
+    std::vector<int> site_column;
+    std::vector<Length> m2_y;
+    int site_count = 0, m2_count = 0;
+    std::vector<std::vector<int>> m2node, m2horizontal, m2vertical, m2cap, m2upright, via;
+    std::vector<std::vector<int>> upright1, patch;
+    std::vector<int> base_of;
+    std::vector<std::vector<Neighbour>> near;
+    int pairs = 0;
+    std::vector<std::vector<int>> hard_near;
+    std::vector<std::set<int>> closed;
+    std::vector<int> fixed_net;
+    std::size_t stride = 1;
+    std::vector<char> open_to;
+
+    // Gate contacts, net terminals and pin runs, in terminals.cpp
+    void gather_gates();
+    void find_poly_clashes();
+    void plan_nets();
+    void plan_pin_access();
+    void choose_contacts();
+
+    std::vector<int> gate_of;
+    std::vector<Gate> gates;
+    std::map<std::pair<int, int>, std::vector<std::pair<int, int>>> poly_clash;  // (gate, choice) -> (gate, choice)
+    json contact_stats;
+    std::vector<int> preferred;  // the contact z3 chose; the router may leave it at a price
+    std::vector<NetPlan> plans;
+    Length pitch = 0, lattice = 0;
+
+    // Prices, ownership and the negotiation, in negotiation.cpp
+    void start_negotiation();
+    double base_cost(int e) const;
+    int crowd(int e, int net) const;
+    void count_use(int net, int e, int step);
+    double price_with(int e, int net, int extra) const;
+    double price(int e, int net) const { return price_with(e, net, 0); }
+    double choice_price(int gate, int index, int net) const;
+    bool clash_free(int gate, int index) const;
+    std::vector<int> open_choices(int gate, int net) const;
+    void occupy(int net, int e);
+    void release(int net);
+    bool bridges_own(const Neighbour& neighbour, int net) const;
+    std::vector<int> shapes_between(const Neighbour& neighbour) const;
+    bool in_conflict(int e) const;
+    Saved save_nets(const std::vector<int>& nets) const;
+    void restore_nets(const Saved& saved);
+    void print_conflict(const char* label, int e) const;
+    int patience_now() const { return best_overused > far_conflicts ? far_patience : patience; }
+    void negotiate();
+
+    std::vector<std::vector<int>> users;
+    std::vector<double> history;
+    std::map<std::pair<int, int>, double> choice_history;
+    std::vector<int> chosen;
+    std::vector<std::vector<int>> owned;
+    std::vector<std::vector<char>> owns;  // marks of owned
+    std::vector<int> run_of;
+    double pressure = 0.5;
+    static constexpr int iterations = 200;
+    // Count, for every shape, the users of it and of the shapes near it, and for the net being
+    // routed its own share of that count, so a price needs no walk over the near shapes
+    std::vector<int> near_users, own_users;
+    std::vector<int> kept_clear;  // chosen pins whose access area holds the shape
+    std::vector<int> own_touched;
+    int routing = 0;
+    std::vector<int> net_order;
+    int iteration = 0, overused = -1, best_overused = -1, best_round = 0;
+    Saved best_routing;
+    static constexpr int patience = 40;
+    // An attempt whose fewest conflicts stay above this count does not route, so it stops sooner.
+    // Its conflicts still guide the widening.
+    static constexpr int far_conflicts = 320, far_patience = 15;
+
+    // Small pieces, in pieces.cpp
+    static double union_area(const std::vector<Box>& boxes);
+    bool free_for(int e, int net) const;
+    void start_pieces();
+    std::vector<Length> grow_pieces(int net, bool priced);
+    void finish_pieces();
+
+    std::vector<std::vector<int>> fixed_of;
+    std::vector<int> piece_of;
+    int grown = 0, grown_in_rounds = 0;
+    std::vector<Length> small_places;
+
+    // Path search of one net, in path_search.cpp
+    void start_search();
+    int path_clashes(int shape, int from) const;
+    double bound(int e) const;
+    bool route_net(int net);
+
+    std::vector<double> path_cost;
+    std::vector<int> path_from;
+    std::vector<int> landing_of, landing1_of;  // landings of each via reached
+    std::vector<int> searched;
+    std::vector<char> aimed;  // marks the targets of the search
+    static constexpr int path_reach = 4;
+    std::vector<char> in_tree;
+    std::vector<int> tree;
+    std::vector<Length> centre_x0, centre_x1, centre_y0, centre_y1;
+    double climb = 0;
+    std::vector<std::pair<Length, Length>> goals;
+
+    // Repair of the last conflicts, in repair.cpp
+    int conflicts_now(std::vector<char>& net_bad) const;
+    void repair();
+
+    int repaired = 0, repair_pass = 0, regrouped = 0;
+
+    // Conflicts for the widening, or the wires, in route_result.cpp
+    void report_conflicts() const;
+    GridRoute read_route() const;
+};
+
+}  // namespace knitflop::router
