@@ -31,6 +31,7 @@ z3::expr Channel::blocks(int pin, const z3::expr& track) const {
 void Channel::build(const std::vector<ChannelPin>& pins, const std::vector<ChannelNet>& nets,
                     const z3::expr& left_edge, const z3::expr& right_edge) {
     z3::context& context = model_.context;
+    auto value = [&](Length number) { return context.int_val(static_cast<int64_t>(number)); };
     pins_ = pins;
     std::map<std::string, int> net_index;
     Length via_reach = rules_.via1 / 2 + rules_.via1_endcap;
@@ -84,10 +85,10 @@ void Channel::build(const std::vector<ChannelPin>& pins, const std::vector<Chann
         z3::expr jumper = context.int_val(template_.site_width / 2) + net.site * context.int_val(template_.site_width);
         model_.add(net.site >= 0, "routing: jumpers");
         model_.add(z3::implies(net.split, net.track1 != net.track2 &&
-                                              jumper - metal2_reach >= left_edge &&
-                                              jumper + metal2_reach <= right_edge &&
-                                              net.left1 <= jumper - via_reach && net.right1 >= jumper + via_reach &&
-                                              net.left2 <= jumper - via_reach && net.right2 >= jumper + via_reach),
+                                              jumper - value(metal2_reach) >= left_edge &&
+                                              jumper + value(metal2_reach) <= right_edge &&
+                                              net.left1 <= jumper - value(via_reach) && net.right1 >= jumper + value(via_reach) &&
+                                              net.left2 <= jumper - value(via_reach) && net.right2 >= jumper + value(via_reach)),
                    "routing: jumpers");
         split_terms.push_back(net.split);
         z3::expr span = z3::ite(net.track1 > net.track2, net.track1 - net.track2, net.track2 - net.track1);
@@ -100,9 +101,9 @@ void Channel::build(const std::vector<ChannelPin>& pins, const std::vector<Chann
             z3::expr attach = attach_[pin];
             z3::expr active = found.active;
             const z3::expr& x = found.pad_x;
-            model_.add(z3::implies(active && attach, net.left1 <= x - reach && net.right1 >= x + reach),
+            model_.add(z3::implies(active && attach, net.left1 <= x - value(reach) && net.right1 >= x + value(reach)),
                        "routing: pins");
-            model_.add(z3::implies(active && !attach, net.left2 <= x - reach && net.right2 >= x + reach),
+            model_.add(z3::implies(active && !attach, net.left2 <= x - value(reach) && net.right2 >= x + value(reach)),
                        "routing: pins");
             // A split net may attach any pin to either trunk: its n side to one track and its p side
             // to another, which leaves the tracks between free for other nets to cross
@@ -119,14 +120,14 @@ void Channel::build(const std::vector<ChannelPin>& pins, const std::vector<Chann
         // Keep trunks long enough, inside the cell, and pins reachable
         Length least = net.net.port ? std::max(row_.min_trunk, pin_length) : row_.min_trunk;
         z3::expr needed = net.net.needed;
-        model_.add(z3::implies(needed, net.right1 - net.left1 >= least && net.right2 - net.left2 >= row_.min_trunk),
+        model_.add(z3::implies(needed, net.right1 - net.left1 >= value(least) && net.right2 - net.left2 >= value(row_.min_trunk)),
                    "routing: trunk length");
-        model_.add(z3::implies(needed, net.left1 >= left_edge + edge_space && net.right1 <= right_edge - edge_space &&
-                                           net.left2 >= left_edge + edge_space && net.right2 <= right_edge - edge_space),
+        model_.add(z3::implies(needed, net.left1 >= left_edge + value(edge_space) && net.right1 <= right_edge - value(edge_space) &&
+                                           net.left2 >= left_edge + value(edge_space) && net.right2 <= right_edge - value(edge_space)),
                    "routing: cell edges");
         model_.add(z3::implies(!needed, !net.split && net.right1 == net.left1), "routing: trunk length");
         if (net.net.escape)
-            model_.add(net.left1 <= left_edge + edge_space || net.right1 >= right_edge - edge_space,
+            model_.add(net.left1 <= left_edge + value(edge_space) || net.right1 >= right_edge - value(edge_space),
                        "routing: pin access");
         wirelength_ = wirelength_ + (net.right1 - net.left1) +
                       z3::ite(net.split, net.right2 - net.left2, context.int_val(0));

@@ -18,9 +18,13 @@ enum class Kind { node, cap, horizontal, vertical, via, base, patch };
 // Layers of the grid: Metal1, Metal2 and the Via1 cuts between them
 enum Layer { metal1 = 1, metal2 = 2, cut = 3 };
 
+// A shape of the grid; its allowed nets and neighbours are filled in after it is made
 struct Element {
+    Element(Kind kind, int column, int track, int upper, const Box& box)
+        : kind(kind), column(column), track(track), upper(upper), box(box) {}
+
     Kind kind;
-    int column = -1, track = -1, upper = -1;
+    int column, track, upper;
     Box box;
     int layer = metal1;
     int fixed = -1;  // net of a fixed element
