@@ -225,7 +225,6 @@ json draw(const Problem& problem, const Rules& rules, const Row& row, const Temp
           const std::vector<PrimitiveSolution>& primitives, const CellSolution& cell);
 
 // Helpers
-std::string sha256_hex(const std::string& data);
 std::string read_file(const std::string& path);
 Length to_nm(double um, Length grid, const std::string& what);
 bool is_supply(const Problem& problem, const std::string& net);

@@ -5,6 +5,9 @@
 #include <fstream>
 #include <iomanip>
 #include <iostream>
+#include <sstream>
+
+#include <openssl/evp.h>
 
 #include "solver.hpp"
 
@@ -40,6 +43,18 @@ std::string peek_kit(const std::string& path) {
         fail(bad_input, "problem " + path + " is not JSON: " + error.what());
     }
     fail(bad_input, "problem.kit: missing");
+}
+
+// Digest a string with SHA-256 through OpenSSL, in hex
+std::string sha256_hex(const std::string& data) {
+    unsigned char digest[EVP_MAX_MD_SIZE];
+    unsigned int size = 0;
+    if (EVP_Digest(data.data(), data.size(), digest, &size, EVP_sha256(), nullptr) != 1 || size != 32)
+        fail(bad_input, "cache key: OpenSSL's SHA-256 digest failed");
+    std::ostringstream hex;
+    for (unsigned int index = 0; index < size; ++index)
+        hex << std::hex << std::setw(2) << std::setfill('0') << static_cast<unsigned int>(digest[index]);
+    return hex.str();
 }
 
 std::string cache_key(const Problem& problem, const Rules& rules, const Template& row_template) {

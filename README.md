@@ -9,7 +9,7 @@ You need a Debian machine with the ihp-sg13g2 kit under `$PDK_ROOT`, OpenROAD-fl
 On a fresh machine you run these two commands in the repository.
 
 ```
-apt-get update && apt-get install -y nlohmann-json3-dev
+apt-get update && apt-get install -y nlohmann-json3-dev libssl-dev
 python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 ```
 
