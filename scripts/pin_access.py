@@ -10,17 +10,20 @@ router computes the access points (pin_access) on the stock ihp-sg13g2 platform,
 pin needs at least two in every placement. The report lists the count of each pin in each placement
 and the points themselves.
 
-The router stops with DRT-0073 when a pin has no access point, naming the first such pin of each
-placement. The check then runs again with each named pin turned into an obstruction of the same
-shapes, so that the other pins are counted too, at most once per signal pin. With --single-run
-the check stops after the first run, which gives the same verdict sooner and leaves uncounted the
-pins after the first one without access.
+Each signal pin of each placement gets a renamed copy of the macro in which it alone is connected,
+so that the router computes its access points and searches no access pattern among the pins.
+
+The router stops with DRT-0073 when a pin has no access point, naming every such pin. The check
+then runs again with each named pin turned into an obstruction of the same shapes in the copies of
+its placement, so that the other pins are counted too. With --single-run the check stops after
+the first run, which gives the same verdict sooner and counts none of the other pins.
 
 Each check works in a folder of its own under FOLDER (default build/runs), which is removed after a
 pass and kept after a failure.
 
 Environment: FLOW_HOME (OpenROAD flow scripts, holds platforms/ihp-sg13g2), PDK_ROOT (holds
-ihp-sg13g2), OPENROAD (default openroad).
+ihp-sg13g2), OPENROAD (default openroad). The OpenROAD run gets GLIBC_TUNABLES with a larger malloc
+cache added.
 
 Exit codes: 0 every pin reached, 1 a pin with too few access points or a run that failed, 2 usage.
 """
@@ -43,13 +46,23 @@ LEAST = 2
 # Lines of scripts/pin_access.tcl and of the detailed router
 PREFIX = "pin_access.tcl: "
 PINS = re.compile(r"pins (N|FN|FS|S) ([0-6])((?: \S+)*)")
-PLACEMENT = re.compile(r"placement (N|FN|FS|S) ([0-6]) (-?[0-9.]+) (-?[0-9.]+)")
+PLACEMENT = re.compile(r"placement (N|FN|FS|S) ([0-6]) (\S+) (-?[0-9.]+) (-?[0-9.]+)")
 ACCESS = re.compile(r"access (N|FN|FS|S) ([0-6]) (\S+) ([0-9]+)((?: -?[0-9.]+,-?[0-9.]+,\w+)*)")
 DONE = re.compile(r"done ([0-9]+) placements")
-UNREACHED = re.compile(r"\[ERROR DRT-0073\] No access point for (N|FN|FS|S)_([0-6])/(\S+) ")
+UNREACHED = re.compile(r"\[ERROR DRT-0073\] No access point for (N|FN|FS|S)_([0-6])__\S+/(\S+) ")
 
 # Statements of a pin port that can become an obstruction
 PORT_LINE = re.compile(r"\s*(LAYER \S+ ;|RECT(?: -?[0-9.]+){4} ;)\s*")
+
+# Per-thread cache of glibc's malloc for the OpenROAD run
+# glibc keeps seven freed blocks of each size per thread by default. The
+# router's design rule checks allocate and free polygon pieces by the
+# thousand, and a larger cache saves CPU time without changing the result.
+MALLOC_CACHE = "glibc.malloc.tcache_count=65535"
+
+# Pin statements of a macro
+PIN_LINE = re.compile(r"^[ \t]*PIN[ \t]+(\S+)[ \t]*$", re.M)
+SUPPLY = re.compile(r"^[ \t]*USE[ \t]+(?:POWER|GROUND)[ \t]*;", re.M)
 
 
 def block(text, keyword, name):
@@ -85,17 +98,39 @@ def obstruct(macro, pins):
     return macro[:end.start()] + "  OBS\n%s\n  END\n" % "\n".join(shapes) + macro[end.start():]
 
 
-def placement_lef(cell, text, obstructed):
-    """Return the LEF text with the macro of cell replaced by one renamed copy per placement.
+def signal_pins(macro):
+    """Return the names of the pins of macro that are neither power nor ground, in LEF order.
 
-    obstructed maps a placement to the pins that its copy holds as obstructions.
+    scripts/pin_access.tcl checks these against the signal pins that OpenROAD reads.
+    """
+    pins = []
+    for name in PIN_LINE.findall(macro):
+        if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+            raise CheckError("pin name %r has characters other than letters, digits and _" % name)
+        if not SUPPLY.search(block(macro, "PIN", name).group(0)):
+            pins.append(name)
+    return pins
+
+
+def placement_lef(cell, text, obstructed):
+    """Return the LEF text with the macro of cell replaced by one renamed copy per placement and signal pin.
+
+    obstructed maps a placement to the pins that its copies hold as obstructions. Those pins get
+    no copy of their own.
     """
     found = block(text, "MACRO", cell)
+    signal = signal_pins(found.group(0))
+    if not signal:
+        raise CheckError("the macro %s has no signal pin" % cell)
     name = re.compile(r"^([ \t]*(?:MACRO|END|FOREIGN)[ \t]+)%s\b" % re.escape(cell), re.M)
     copies = []
     for orientation, phase in PLACEMENTS:
-        macro = obstruct(found.group(0), obstructed.get((orientation, phase), set()))
-        copies.append(name.sub(lambda line: line.group(1) + "%s__%s_%d" % (cell, orientation, phase), macro))
+        pins = obstructed.get((orientation, phase), set())
+        macro = obstruct(found.group(0), pins)
+        for pin in signal:
+            if pin not in pins:
+                master = "%s__%s_%d__%s" % (cell, orientation, phase, pin)
+                copies.append(name.sub(lambda line: line.group(1) + master, macro))
     return text[:found.start()] + "\n".join(copies) + text[found.end():]
 
 
@@ -126,7 +161,7 @@ def parse(output, status):
             pins[key] = found.group(3).split()
         elif PLACEMENT.fullmatch(record):
             found = PLACEMENT.fullmatch(record)
-            placements.add((found.group(1), int(found.group(2))))
+            placements.add((found.group(1), int(found.group(2)), found.group(3)))
         elif ACCESS.fullmatch(record):
             found = ACCESS.fullmatch(record)
             key = (found.group(1), int(found.group(2)), found.group(3))
@@ -148,10 +183,10 @@ def parse(output, status):
         raise CheckError("OpenROAD ended with status %d" % status)
     if done is None:
         raise CheckError("OpenROAD's output lacks the done line")
-    if set(pins) != set(PLACEMENTS) or placements != set(PLACEMENTS) or done != len(PLACEMENTS):
-        raise CheckError("OpenROAD placed %d and listed pins of %d of %d placements" % (
-            len(placements), len(pins), len(PLACEMENTS)))
-    expected = {key + (pin,) for key in PLACEMENTS for pin in pins[key]}
+    expected = {key + (pin,) for key in pins for pin in pins[key]}
+    if set(pins) != set(PLACEMENTS) or placements != expected or done != len(PLACEMENTS):
+        raise CheckError("OpenROAD placed %d of %d pin copies and listed pins of %d of %d placements" % (
+            len(placements & expected), len(expected), len(pins), len(PLACEMENTS)))
     if set(counts) != expected:
         raise CheckError("OpenROAD's output lacks or adds pins: %s" % " ".join(
             "%s %d %s" % key for key in sorted(expected ^ set(counts))))
@@ -160,8 +195,8 @@ def parse(output, status):
 
 def unreached_lines(unreached):
     """Return the report lines, the verdict and the pass of a single run stopped by DRT-0073."""
-    lines = ["The router found no access point (DRT-0073) for these pins and counted no pin after",
-             "them (--single-run)."]
+    lines = ["The router found no access point (DRT-0073) for these pins, and the other pins were",
+             "not counted (--single-run)."]
     for pin in sorted({pin for orientation, phase, pin in unreached}):
         lines.append("%s: %s" % (pin, " ".join("%s%d" % key for key in PLACEMENTS if key + (pin,) in unreached)))
     first = min(unreached, key=lambda key: (PLACEMENTS.index(key[:2]), key[2]))
@@ -205,6 +240,7 @@ def run_once(cell, text, obstructed, folder, number, paths):
         "PIN_ACCESS_KIT_LEF": str(paths["kit LEF"]),
         "PIN_ACCESS_TRACKS": str(paths["track script"]),
         "PIN_ACCESS_FOLDER": str(folder),
+        "GLIBC_TUNABLES": ":".join(value for value in (os.environ.get("GLIBC_TUNABLES"), MALLOC_CACHE) if value),
     }
     output, status = run_openroad(SCRIPT, variables, folder, folder / ("openroad.%d.log" % number),
                                   "pin_access.py: run %d" % number)
@@ -221,6 +257,8 @@ def check(cell, lef, folder, single_run=False):
 
     # Run until no pin lacks an access point
     # Each further run obstructs the pins that the router named in the last.
+    # The router names every pin without access point, so a second run is
+    # the last unless the obstructions take the points of another pin.
     obstructed = {}
     all_pins = None
     number = 0
@@ -243,6 +281,11 @@ def check(cell, lef, folder, single_run=False):
         if number > len(all_pins):
             raise CheckError("OpenROAD named pins without access in %d runs, more than the %d signal pins" % (
                 number, len(all_pins)))
+
+        # Stop when no pin is left to count
+        if all(obstructed.get(key, set()) >= set(all_pins) for key in PLACEMENTS):
+            pins, counts, others = {key: [] for key in PLACEMENTS}, {}, []
+            break
     if others:
         return ["OpenROAD stopped with these errors"] + others, "FAIL: OpenROAD stopped: %s" % others[0], False
     for key in PLACEMENTS:

@@ -3,14 +3,19 @@
 # This script runs inside OpenROAD, started by scripts/pin_access.py, which
 # passes its inputs in the environment.
 #   PIN_ACCESS_CELL       cell name
-#   PIN_ACCESS_LEF        cell LEF with one renamed copy of the macro for each placement
+#   PIN_ACCESS_LEF        cell LEF with one renamed copy of the macro for each placement and signal pin
 #   PIN_ACCESS_TECH_LEF   platform technology LEF
 #   PIN_ACCESS_KIT_LEF    kit standard cell LEF
 #   PIN_ACCESS_TRACKS     platform make_tracks.tcl
 #   PIN_ACCESS_FOLDER     run folder for the netlist
-# Each placement has a master of its own, named CELL__ORIENT_PHASE, because an
-# access point in the database names its master pin but not the placement. A
-# master may lack a pin that an earlier run found no access point for.
+# Each signal pin of each placement has a master of its own, named
+# CELL__ORIENT_PHASE__PIN, and only that pin gets a net. An access point in the
+# database names its master pin but not the placement. The router computes the
+# access points of the connected pins and then searches access patterns among
+# them, which the check does not use and which took most of its time, so one
+# connected pin per master leaves no pattern to search. The other pins stay in
+# each master as unconnected pins. The masters of a placement may lack a pin
+# that an earlier run found no access point for.
 # The script prints lines starting with "pin_access.tcl: " and leaves OpenROAD
 # with status 0, or prints "pin_access.tcl: error:" and leaves with status 1.
 
@@ -50,12 +55,28 @@ proc readable {path what} {
     return $path
 }
 
-proc master_name {cell orientation phase} {
-    return "${cell}__${orientation}_$phase"
+proc master_name {cell orientation phase pin} {
+    return "${cell}__${orientation}_${phase}__$pin"
 }
 
-# Write a netlist with one instance of each placement master
-# Every signal pin gets a net of its own, because pin access skips a pin
+proc instance_name {orientation phase pin} {
+    return "${orientation}_${phase}__$pin"
+}
+
+# Signal pins of a master, sorted
+proc signal_pins {master} {
+    set signal {}
+    foreach mterm [$master getMTerms] {
+        set type [$mterm getSigType]
+        if {$type ne "POWER" && $type ne "GROUND"} {
+            lappend signal [$mterm getName]
+        }
+    }
+    return [lsort $signal]
+}
+
+# Write a netlist with one instance of each master
+# Each instance connects its own pin alone, because pin access skips a pin
 # without a net. The array pins holds the signal pins of each placement.
 proc write_netlist {path cell pins_name} {
     upvar $pins_name pins
@@ -64,13 +85,11 @@ proc write_netlist {path cell pins_name} {
     puts $handle "module pin_access_top ();"
     foreach orientation $::orientations {
         foreach phase $::phases {
-            set instance "${orientation}_$phase"
-            set connections {}
-            foreach pin $pins($instance) {
-                puts $handle "  wire ${instance}_$pin;"
-                lappend connections ".$pin\(${instance}_$pin\)"
+            foreach pin $pins(${orientation}_$phase) {
+                set instance [instance_name $orientation $phase $pin]
+                puts $handle "  wire $instance;"
+                puts $handle "  [master_name $cell $orientation $phase $pin] $instance (.$pin\($instance\));"
             }
-            puts $handle "  [master_name $cell $orientation $phase] $instance ([join $connections {, }]);"
         }
     }
     puts $handle "endmodule"
@@ -95,39 +114,53 @@ proc main {} {
     read_lef $lef
     set db [ord::get_db]
 
-    # Find the placement masters and their signal pins
+    # Gather the masters of each placement by name
+    foreach orientation $::orientations {
+        foreach phase $::phases {
+            set named(${orientation}_$phase) {}
+        }
+    }
+    set pattern "^${cell}__(N|FN|FS|S)_(\[0-6\])__(.+)\$"
+    foreach library [$db getLibs] {
+        foreach master [$library getMasters] {
+            if {[regexp $pattern [$master getName] whole orientation phase pin]} {
+                lappend named(${orientation}_$phase) $pin
+            }
+        }
+    }
+
+    # Check that the masters of each placement match its signal pins
+    # Every master of a placement holds the same signal pins, and each of
+    # them has a master of its own.
     set width {}
     set count 0
     foreach orientation $::orientations {
         foreach phase $::phases {
-            set name [master_name $cell $orientation $phase]
-            set master [$db findMaster $name]
-            if {$master eq "NULL" || $master eq ""} {
-                fail "no macro $name after reading $lef"
-            }
-            set signal {}
-            foreach mterm [$master getMTerms] {
-                set type [$mterm getSigType]
-                if {$type ne "POWER" && $type ne "GROUND"} {
-                    lappend signal [$mterm getName]
+            set placement ${orientation}_$phase
+            set pins($placement) [lsort $named($placement)]
+            foreach pin $pins($placement) {
+                set name [master_name $cell $orientation $phase $pin]
+                set master [$db findMaster $name]
+                set signal [signal_pins $master]
+                if {$signal ne $pins($placement)} {
+                    fail "macro $name has the signal pins {$signal}, expected one macro for each and no other: {$pins($placement)}"
+                }
+                if {$width eq ""} {
+                    set width [$master getWidth]
+                } elseif {[$master getWidth] != $width} {
+                    fail "macro $name differs in width from the other placement masters"
                 }
             }
-            set pins(${orientation}_$phase) [lsort $signal]
-            incr count [llength $signal]
-            if {$width eq ""} {
-                set width [$master getWidth]
-            } elseif {[$master getWidth] != $width} {
-                fail "macro $name differs in width from the other placement masters"
-            }
-            note "pins $orientation $phase $pins(${orientation}_$phase)"
+            incr count [llength $pins($placement)]
+            note "pins $orientation $phase $pins($placement)"
         }
     }
     if {$count == 0} {
-        fail "cell $cell has no signal pin"
+        fail "no macro named ${cell}__ORIENT_PHASE__PIN for a signal pin after reading $lef"
     }
 
     # Lay out one row per orientation pair
-    # N and FN share an R0 row, FS and S an MX row. Each placement stands in a
+    # N and FN share an R0 row, FS and S an MX row. Each instance stands in a
     # slot of its own, two track periods wider than the cell, at one period
     # plus its phase, so that neighbours stand at least 3.84 um apart and the
     # router builds no pattern across them.
@@ -135,7 +168,16 @@ proc main {} {
     set unit [$tech getDbUnitsPerMicron]
     set period [expr {round($::track_period * $unit)}]
     set slot [expr {(($width + $period - 1) / $period + 2) * $period}]
-    set slots [expr {2 * [llength $::phases]}]
+    set slots 0
+    foreach pair {{N FN} {FS S}} {
+        set used 0
+        foreach orientation $pair {
+            foreach phase $::phases {
+                incr used [llength $pins(${orientation}_$phase)]
+            }
+        }
+        set slots [expr {max($slots, $used)}]
+    }
     set height [expr {round($::row_height * $unit)}]
     set core_x $period
     set core_y $height
@@ -162,22 +204,25 @@ proc main {} {
         fail "the floorplan has rows {$rows}, expected an R0 row under an MX row"
     }
 
-    # Place each master
+    # Place each instance
     array set odb_orientation $::odb_orientations
-    set index 0
+    set index(0) 0
+    set index(1) 0
     foreach orientation $::orientations {
         set row [expr {$orientation eq "N" || $orientation eq "FN" ? 0 : 1}]
         foreach phase $::phases {
-            set x [expr {$core_x + ($index % $slots) * $slot + $phase * round($::site_width * $unit) + $period}]
-            set y [expr {$core_y + $row * $height}]
-            set instance "${orientation}_$phase"
-            place_inst -name $instance -location [list [microns $x] [microns $y]] \
-                -orientation $odb_orientation($orientation) -status FIRM
-            if {($x - [lindex [[$block getDieArea] ll] 0]) % $period != $phase * round($::site_width * $unit)} {
-                fail "placement $instance is not at phase $phase"
+            foreach pin $pins(${orientation}_$phase) {
+                set x [expr {$core_x + $index($row) * $slot + $phase * round($::site_width * $unit) + $period}]
+                set y [expr {$core_y + $row * $height}]
+                set instance [instance_name $orientation $phase $pin]
+                place_inst -name $instance -location [list [microns $x] [microns $y]] \
+                    -orientation $odb_orientation($orientation) -status FIRM
+                if {($x - [lindex [[$block getDieArea] ll] 0]) % $period != $phase * round($::site_width * $unit)} {
+                    fail "placement $instance is not at phase $phase"
+                }
+                note "placement $orientation $phase $pin [microns $x] [microns $y]"
+                incr index($row)
             }
-            note "placement $orientation $phase [microns $x] [microns $y]"
-            incr index
         }
     }
 
@@ -199,7 +244,7 @@ proc main {} {
     foreach orientation $::orientations {
         foreach phase $::phases {
             foreach pin $pins(${orientation}_$phase) {
-                set key "[master_name $cell $orientation $phase]/$pin"
+                set key "[master_name $cell $orientation $phase $pin]/$pin"
                 set points {}
                 if {[info exists found($key)]} {
                     set points [lsort -unique $found($key)]

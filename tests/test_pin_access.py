@@ -16,6 +16,9 @@ TRIAL = CASES / "trial_buffer.lef"
 CELL = "trial_buffer"
 PIN_A = "RECT 0.30 1.20 1.30 1.50 ;"
 PIN_X = "RECT 1.58 2.20 2.58 2.50 ;"
+# Pins one via long, under Metal2 the router's search for their access points is short
+SHORT_A = "RECT 0.60 1.245 0.89 1.455 ;"
+SHORT_X = "RECT 1.60 2.245 1.89 2.455 ;"
 PLACEMENTS = [(orientation, phase) for orientation in ("N", "FN", "FS", "S") for phase in range(7)]
 
 
@@ -132,7 +135,7 @@ def test_two_access_points_pass(tmp_path):
 # Failures
 
 def test_pin_under_metal2_obstruction_fails(tmp_path):
-    text = trial_text(obstructions=[("Metal2", ["0.00 0.80 1.70 1.90"])])
+    text = trial_text(pin_a=SHORT_A, obstructions=[("Metal2", ["0.00 0.80 1.70 1.90"])])
     result = run(tmp_path, written(tmp_path, text))
     assert_failed(result, "28 pin placements have fewer than 2 access points, least 0 (A at N phase 0)",
                   "The router found no access point (DRT-0073)", "\nA: N0 N1 N2 N3 N4 N5 N6 FN0")
@@ -149,8 +152,19 @@ def test_pin_under_metal2_obstruction_fails(tmp_path):
     assert sorted(path.name for path in kept[0].glob("openroad.*.log")) == ["openroad.1.log", "openroad.2.log"]
 
 
+def test_two_unreached_pins_fail_in_one_run(tmp_path):
+    # The router names both pins of every placement at once, and no pin is left to count
+    text = trial_text(pin_a=SHORT_A, pin_x=SHORT_X, obstructions=[("Metal2", ["0.00 0.80 2.88 2.90"])])
+    result = run(tmp_path, written(tmp_path, text))
+    assert_failed(result, "56 pin placements have fewer than 2 access points, least 0 (A at N phase 0)",
+                  "\nA: N0 N1 N2 N3 N4 N5 N6 FN0", "\nX: N0 N1 N2 N3 N4 N5 N6 FN0")
+    assert counts(result.report) == {"A": [0] * 28, "X": [0] * 28}
+    kept = list((tmp_path / "runs").iterdir())
+    assert sorted(path.name for path in kept[0].glob("openroad.*.log")) == ["openroad.1.log"]
+
+
 def test_single_run_stops_at_the_first_unreached_pin(tmp_path):
-    text = trial_text(obstructions=[("Metal2", ["0.00 0.80 1.70 1.90"])])
+    text = trial_text(pin_a=SHORT_A, obstructions=[("Metal2", ["0.00 0.80 1.70 1.90"])])
     result = run(tmp_path, written(tmp_path, text), options=["--single-run"])
     assert_failed(result, "no access point (DRT-0073) in 28 pin placements, first A at N phase 0",
                   "\nA: N0 N1 N2 N3 N4 N5 N6 FN0")
@@ -188,6 +202,12 @@ def test_truncated_lef(tmp_path):
     assert_failed(result, "the LEF has 0 MACRO blocks named trial_buffer, expected one")
 
 
+def test_cell_without_signal_pin(tmp_path):
+    text = re.sub(r"  PIN [AX]\n.*?  END [AX]\n", "", TRIAL.read_text(), flags=re.S)
+    result = run(tmp_path, written(tmp_path, text))
+    assert_failed(result, "the macro trial_buffer has no signal pin")
+
+
 def test_garbled_rectangle(tmp_path):
     text = TRIAL.read_text().replace(PIN_A, "RECT 0.30 1.20 one 1.50 ;")
     result = run(tmp_path, written(tmp_path, text))
@@ -212,11 +232,13 @@ def fake_openroad(tmp_path, body):
     return {"OPENROAD": str(fake)}
 
 
-def records(skip=None, extra=""):
+def records(skip=None, skip_placement=None, extra=""):
     lines = []
     for orientation, phase in PLACEMENTS:
         lines.append("pins %s %d A X" % (orientation, phase))
-        lines.append("placement %s %d 6.720 3.780" % (orientation, phase))
+        for pin in ("A", "X"):
+            if (orientation, phase, pin) != skip_placement:
+                lines.append("placement %s %d %s 6.720 3.780" % (orientation, phase, pin))
     for orientation, phase in PLACEMENTS:
         for pin in ("A", "X"):
             if (orientation, phase, pin) != skip:
@@ -233,8 +255,19 @@ def test_fake_records_pass(tmp_path):
     assert "PASS: least 2 access points (A at N phase 0)" in result.stdout
 
 
+def test_malloc_cache_reaches_openroad(tmp_path):
+    # The user's tunables stay, the cache follows them
+    seen = tmp_path / "tunables.txt"
+    environment = fake_openroad(tmp_path, 'echo "$GLIBC_TUNABLES" > %s\n%s' % (seen, records()))
+    environment["GLIBC_TUNABLES"] = "glibc.malloc.arena_max=1"
+    result = run(tmp_path, TRIAL, environment=environment)
+    assert result.returncode == 0
+    assert seen.read_text() == "glibc.malloc.arena_max=1:glibc.malloc.tcache_count=65535\n"
+
+
 @pytest.mark.parametrize("body, words", [
     (records(skip=("S", 6, "X")), "lacks or adds pins"),
+    (records(skip_placement=("FS", 3, "A")), "OpenROAD placed 55 of 56 pin copies"),
     (records(extra="pin_access.tcl: access N 0 A three\n"), "unparsed line"),
     (records(extra="pin_access.tcl: access N 0 A 2 0.420,1.500,Metal1 0.840,1.500,Metal1\n"), "twice"),
     (records(extra="[ERROR ODB-0001] trial error\n"), "OpenROAD stopped: [ERROR ODB-0001] trial error"),
@@ -251,7 +284,7 @@ def test_fake_output_fails(tmp_path, body, words):
 def test_unreached_pin_named_again_fails(tmp_path):
     # A pin that the router names again after it became an obstruction stops the reruns
     lines = ["pin_access.tcl: pins %s %d A X" % placement for placement in PLACEMENTS]
-    lines += ["[ERROR DRT-0073] No access point for N_0/A (trial_buffer__N_0).", "pin_access.tcl: error: DRT-0073"]
+    lines += ["[ERROR DRT-0073] No access point for N_0__A/A (trial_buffer__N_0__A).", "pin_access.tcl: error: DRT-0073"]
     body = "cat <<'EOF'\n%s\nEOF\nexit 1" % "\n".join(lines)
     result = run(tmp_path, TRIAL, environment=fake_openroad(tmp_path, body))
     assert_failed(result, "OpenROAD named A at N 0 again")
@@ -273,6 +306,46 @@ def test_obstruct_adds_an_obstruction_section():
     print(result)
     assert "PIN A" not in result and "PIN X" in result
     assert "  OBS\n    LAYER Metal1 ;\n    RECT 0.30 1.20 1.30 1.50 ;\n  END\nEND trial_buffer" in result
+
+
+def test_placement_lef_copies_each_signal_pin():
+    # Two signal pins in 28 placements, no copy for a supply pin or an obstructed pin
+    module = scripts_module()
+    text = module.placement_lef(CELL, TRIAL.read_text(), {("FS", 2): {"X"}})
+    names = re.findall(r"^MACRO (\S+)$", text, re.M)
+    print(len(names), "copies, first", names[:2])
+    assert len(names) == 55
+    assert names[:2] == ["trial_buffer__N_0__A", "trial_buffer__N_0__X"]
+    assert "trial_buffer__FS_2__X" not in names
+    copy = module.block(text, "MACRO", "trial_buffer__FS_2__A").group(0)
+    assert "PIN X" not in copy and "  OBS\n    LAYER Metal1 ;\n    RECT 1.58 2.20 2.58 2.50 ;" in copy
+
+
+def test_signal_pins_refuse_a_bus_bit():
+    module = scripts_module()
+    macro = module.block(TRIAL.read_text(), "MACRO", CELL).group(0).replace("A\n", "A[0]\n")
+    with pytest.raises(module.CheckError, match=r"pin name 'A\[0\]' has characters other than"):
+        module.signal_pins(macro)
+
+
+def test_missing_pin_copy_stops_openroad(tmp_path):
+    # A placement whose copies lack one signal pin's copy fails inside OpenROAD
+    module = scripts_module()
+    text = module.placement_lef(CELL, TRIAL.read_text(), {})
+    copy = module.block(text, "MACRO", "trial_buffer__N_0__X")
+    lef = written(tmp_path, text[:copy.start()] + text[copy.end():], "placements.lef")
+    paths = module.platform_paths()
+    env = dict(os.environ, PIN_ACCESS_CELL=CELL, PIN_ACCESS_LEF=str(lef),
+               PIN_ACCESS_TECH_LEF=str(paths["technology LEF"]), PIN_ACCESS_KIT_LEF=str(paths["kit LEF"]),
+               PIN_ACCESS_TRACKS=str(paths["track script"]), PIN_ACCESS_FOLDER=str(tmp_path))
+    command = [os.environ.get("OPENROAD", "openroad"), "-no_init", "-no_splash", "-exit", "-threads", "1",
+               str(REPOSITORY / "scripts" / "pin_access.tcl")]
+    print("running:", " ".join(command))
+    result = subprocess.run(command, cwd=tmp_path, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    print("status %d\nstdout: %s" % (result.returncode, result.stdout[-2000:]))
+    assert result.returncode == 1
+    assert ("pin_access.tcl: error: macro trial_buffer__N_0__A has the signal pins {A X}, expected one macro "
+            "for each and no other: {A}") in result.stdout
 
 
 def test_obstruct_refuses_a_polygon():
