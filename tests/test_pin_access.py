@@ -163,7 +163,7 @@ def test_two_unreached_pins_fail_in_one_run(tmp_path):
     assert sorted(path.name for path in kept[0].glob("openroad.*.log")) == ["openroad.1.log"]
 
 
-def test_single_run_stops_at_the_first_unreached_pin(tmp_path):
+def test_single_run_names_the_unreached_pins(tmp_path):
     text = trial_text(pin_a=SHORT_A, obstructions=[("Metal2", ["0.00 0.80 1.70 1.90"])])
     result = run(tmp_path, written(tmp_path, text), options=["--single-run"])
     assert_failed(result, "no access point (DRT-0073) in 28 pin placements, first A at N phase 0",
