@@ -31,6 +31,9 @@ TIMED := scripts/timed.sh
 CELLS := knitflop_dfrbp_1
 PORTS_knitflop_dfrbp_1 := CLK:input D:input RESET_B:input Q:output Q_N:output VDD:inout:power VSS:inout:ground
 
+# Debian packages the engine build needs
+DEBIAN_PACKAGES := nlohmann-json3-dev libssl-dev
+
 # Built files
 VENV := .venv/requirements.txt
 ENGINE := build/cmake/knitflop_engine
@@ -48,7 +51,7 @@ ENGINE_SOURCES := engine/CMakeLists.txt $(wildcard engine/src/*.cpp engine/src/*
 PCELL_SOURCES := pcells/build.py $(wildcard pcells/knitflop/*.py)
 RULE_TABLE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 
-.PHONY: all test views engine template gds lef extract tracks pin-access smoke clean
+.PHONY: all test packages views engine template gds lef extract tracks pin-access smoke clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -62,6 +65,11 @@ extract: $(EXTRACTED)
 tracks: $(TRACK_REPORTS)
 pin-access: $(PIN_ACCESS)
 smoke: $(SMOKE)
+
+# Install the Debian packages
+# The check runs on every make, but takes no time once they are installed.
+packages:
+	scripts/debian_packages.sh $(DEBIAN_PACKAGES)
 
 # Make the virtual environment
 # The copy of requirements.txt in .venv records what was installed.
@@ -78,7 +86,7 @@ $(TEMPLATE): tech/template.py $(VENV)
 # CMake tracks the sources itself and may leave the binary as it is, so the
 # binary is touched to mark it current. A build folder copied from another
 # checkout (as signoff's fault copies are) is configured afresh.
-$(ENGINE): $(ENGINE_SOURCES) $(VENV)
+$(ENGINE): $(ENGINE_SOURCES) $(VENV) | packages
 	grep -qs "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/engine$$" build/cmake/CMakeCache.txt || rm -rf build/cmake
 	$(TIMED) "engine configure" $(CMAKE) -S engine -B build/cmake -DPYTHON=$(CURDIR)/$(PYTHON)
 	$(TIMED) "engine build" $(CMAKE) --build build/cmake -j2

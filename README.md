@@ -9,9 +9,11 @@ You need a Debian machine with the ihp-sg13g2 kit under `$PDK_ROOT`, OpenROAD-fl
 On a fresh machine you run these two commands in the repository.
 
 ```
-apt-get update && apt-get install -y nlohmann-json3-dev libssl-dev
-python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
+make
+make test
 ```
+
+`make` builds and draws the library. Before that, it installs the Debian packages nlohmann-json3-dev and libssl-dev when they are missing, through sudo when you are not root, and makes the virtual environment .venv with the pinned packages of requirements.txt. `make test` runs every test and then the sign-off.
 
 The Makefile takes the kit's folder from the environment and stops when `PDK_ROOT` is not set. The targets that run OpenROAD or read the platform's tracks stop when `FLOW_HOME` is not set.
 
@@ -21,7 +23,7 @@ The Makefile takes the kit's folder from the environment and stops when `PDK_ROO
 
 | Target | Does |
 |---|---|
-| `make` | the engine, the template, the GDS, LEF and extracted netlist of each cell, and the virtual environment when requirements.txt has changed |
+| `make` | the missing Debian packages, the virtual environment when requirements.txt has changed, the engine, the template, and the GDS, LEF and extracted netlist of each cell |
 | `make engine` | builds build/cmake/knitflop_engine |
 | `make gds` | draws build/gds/CELL.gds for each cell |
 | `make lef` | writes build/views/CELL.lef from the GDS with Magic |
@@ -52,7 +54,7 @@ The area check, scripts/cell_area.py, judges each cell's LEF SIZE against the ar
 
 signoff/pending lists every figure that is not met yet and every planned cell, study and fault that is not built yet, one row each with its reason.
 
-CI runs `.ci/run` in a fresh clone. It installs the Debian packages and the virtual environment, then runs `make test`.
+CI runs `.ci/run` in a fresh clone. It runs `make` and then `make test`, as you do on a fresh machine.
 
 ## Drawing cells yourself
 
