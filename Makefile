@@ -51,7 +51,7 @@ ENGINE_SOURCES := engine/CMakeLists.txt $(wildcard engine/src/*.cpp engine/src/*
 PCELL_SOURCES := pcells/build.py $(wildcard pcells/knitflop/*.py)
 RULE_TABLE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 
-.PHONY: all test packages views engine template gds lef extract tracks pin-access smoke clean
+.PHONY: all test ctest pytest area packages views engine template gds lef extract tracks pin-access smoke clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -133,12 +133,21 @@ $(RULE_TABLE):
 views: $(LEF)
 	for cell in $(CELLS); do cp build/views/$$cell.lef cells/$$cell/$$cell.lef; done
 
-# Run every test, then sign-off
-test: all
+# Run the engine's unit tests
+ctest: $(ENGINE)
 	$(TIMED) ctest ctest --test-dir build/cmake --output-on-failure
+
+# Run the Python tests
+pytest: all
 	$(TIMED) pytest $(PYTHON) -m pytest tests/
+
+# Judge each cell's LEF size against the area rows
+area: $(LEF) $(VENV)
 	$(TIMED) area $(PYTHON) scripts/cell_area.py --pending signoff/pending signoff/knitflop.limits.toml $(LEF)
-	$(MAKE) --no-print-directory pin-access smoke
+
+# Run every test, then sign-off
+# The tests are independent of one another, so make -j runs them side by side.
+test: all ctest pytest area pin-access smoke
 	$(TIMED) signoff $(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -32,7 +32,10 @@ The Makefile takes the kit's folder from the environment and stops when `PDK_ROO
 | `make tracks` | counts each cell's free vertical Metal2 tracks at every site phase into build/reports/CELL.metal2_tracks.txt |
 | `make pin-access` | checks each cell's pin access with OpenROAD into build/reports/CELL.pin_access.txt |
 | `make smoke` | routes every cell in one row between kit cells into build/reports/smoke.txt |
-| `make test` | `make`, the engine's unit tests, the Python tests, the area check, the pin access check, the smoke route, then `signoff run signoff/knitflop.toml` |
+| `make ctest` | runs the engine's unit tests |
+| `make pytest` | runs the Python tests |
+| `make area` | judges each cell's LEF size against the area rows of the locked limits |
+| `make test` | `make`, then the engine's unit tests, the Python tests, the area check, the pin access check and the smoke route side by side, then `signoff run signoff/knitflop.toml` |
 | `make clean` | removes build/ |
 
 Each step prints one line with its CPU time (user and system time of the step and its children) and its wall time, in the form `step gds CELL: cpu U s wall W s`. The targets track real file dependencies, so you can run them in parallel with `make -j`.
