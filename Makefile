@@ -32,7 +32,7 @@ CELLS := knitflop_dfrbp_1
 PORTS_knitflop_dfrbp_1 := CLK:input D:input RESET_B:input Q:output Q_N:output VDD:inout:power VSS:inout:ground
 
 # Debian packages the engine build needs
-DEBIAN_PACKAGES := nlohmann-json3-dev libssl-dev
+DEBIAN_PACKAGES := nlohmann-json3-dev libssl-dev ccache
 
 # Built files
 VENV := .venv/requirements.txt

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` builds and draws the library. Before that, it installs the Debian packages nlohmann-json3-dev and libssl-dev when they are missing, through sudo when you are not root, and makes the virtual environment .venv with the pinned packages of requirements.txt. `make test` runs every test and then the sign-off.
+`make` builds and draws the library. Before that, it installs the Debian packages nlohmann-json3-dev, libssl-dev and ccache when they are missing, through sudo when you are not root, and makes the virtual environment .venv with the pinned packages of requirements.txt. `make test` runs every test and then the sign-off.
 
 The Makefile takes the kit's folder from the environment and stops when `PDK_ROOT` is not set. The targets that run OpenROAD or read the platform's tracks stop when `FLOW_HOME` is not set.
 
