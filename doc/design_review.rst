@@ -286,3 +286,40 @@ Review of the corrected plan
        distance from the chain's end back to the rightmost diffusion of each kind
        of keep-apart net, and keeps every state that no other beats in all of them.
      - The ctest ``keep_apart_chain``, the four-primitive case of the review.
+
+Review of the routable cell
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 31 31
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in this project
+     - Covered by
+   * - 27
+     - One routable cell costs about 38 CPU-minutes of CI, most of it in the
+       pin-access check, the router and the two faults, so four cells with their
+       benches, Liberty and two block builds would not fit CI's limit on a
+       two-core machine.
+     - high
+     - A faster pin-access check, a faster router, faults that remake one cell
+       and recompile only what their patch changes, and the independent tests of
+       ``make test`` run side by side.
+     - The two-core run and the projection in ``reports/ci_budget.md``, and the
+       per-step times that ``.ci/run`` prints. A router above its CPU bar stays on
+       the pending list (``plan:figure:engine_cpu:knitflop_dfrbp_1``).
+   * - 28
+     - Five to seven nets pass over most of the row while a primitive leaves about
+       four Metal1 tracks, so horizontal Metal2 covers nearly the whole cell and
+       more router rounds cannot free the vertical tracks.
+     - medium
+     - None yet. The fix is a smaller cut, with gate poly across the channel and
+       each half's nets kept in that half.
+     - ``make tracks`` (``scripts/metal2_tracks.py``) measures the free tracks, and
+       ``tests/test_metal2_tracks.py`` holds the library's figure as an expected
+       failure. The pending rows ``plan:figure:metal2_tracks:knitflop_dfrbp_1`` and
+       ``plan:engine:poly_jumps`` stand for the fix, and the test block, pending as
+       ``plan:study:test_block``, is to measure the cost to a block router.
