@@ -48,8 +48,10 @@ A cell counts only when a block router reaches it. Two OpenROAD checks on the st
 
 | Check | Does | Passes when |
 |---|---|---|
-| pin access, scripts/pin_access.py | places the cell at the seven site phases (0.48 um sites against 0.42 um Metal2 tracks) in the orientations N, FN, FS and S, and runs the detailed router's pin access | every signal pin has at least two access points in every placement |
+| pin access, scripts/pin_access.py | places the cell at the seven site phases (0.48 um sites against 0.42 um Metal2 tracks) in the orientations N, FN, FS and S, and runs the detailed router's pin access on one copy of the cell for each signal pin, with that pin alone connected | every signal pin has at least two access points in every placement |
 | smoke route, scripts/smoke_route.py | puts every cell in one row between kit cells that drive its inputs and load its outputs, then runs `global_route` and `detailed_route` | zero violations and every net routed |
+
+The pin access check gives each copy one connected pin because the router's search for an access pattern across a cell's pins took most of its time and decides nothing the check reports. The smoke route runs that search in a real row.
 
 The track count, scripts/metal2_tracks.py, counts the platform's vertical Metal2 tracks that cross a cell clear of its Metal2, at each site phase and mirror. The plan asks for three quarters. `make tracks` writes the table, and the Python tests hold the library's figure as an expected failure while signoff/pending lists it.
 
