@@ -292,11 +292,25 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
     };
     auto opened_sites = [&]() { return std::accumulate(opened.begin(), opened.end(), 0); };
     auto can_open = [&](std::size_t k) { return k == 0 || k == size || !joined[sequence[k]]; };
+
+    // Failed attempts by their opened sites, with the places of their conflicts. The router is
+    // deterministic, so an attempt at sites that failed before fails again, and the closing tries
+    // that come back to a break after a round of failures skip the routing.
+    std::map<std::vector<int>, std::vector<Length>> failed;
     auto attempt = [&](const std::string& label, std::vector<Length>& crowded) {
         if (std::getenv("KNITFLOP_DEBUG")) {
             std::cerr << "attempt " << label << " opened";
             for (int count : opened) std::cerr << " " << count;
             std::cerr << "\n";
+        }
+
+        // Skip sites that failed before
+        auto known = failed.find(opened);
+        if (known != failed.end()) {
+            crowded.insert(crowded.end(), known->second.begin(), known->second.end());
+            std::cout << "  routing  " << problem.cell << ": " << label << " at " << high + opened_sites()
+                      << " sites failed before at the same sites\n";
+            return false;
         }
         std::vector<Length> moved = origins();
         Length width = (high + opened_sites()) * row_template.site_width;
@@ -346,6 +360,7 @@ CellSolution solve_cell(const Problem& problem, const Rules& rules, const Row& r
         } catch (const EngineError& error) {
             if (error.code != unsatisfiable) throw;
             std::cout << "  routing  " << problem.cell << ": " << error.what() << "\n";
+            failed[opened] = crowded;
             return false;
         }
         solution.origin = moved;
