@@ -19,17 +19,19 @@ void Router::start_negotiation() {
     near_users.assign(elements.size(), 0);
     own_users.assign(elements.size(), 0);
     kept_clear.assign(elements.size(), 0);
-}
 
-double Router::base_cost(int e) const {
-    const Element& element = elements[e];
-    // Metal2 costs more than Metal1 so that it is used only where Metal1 cannot close a net
-    double layer_factor = element.layer == metal2 ? 1.5 : 1.0;
-    switch (element.kind) {
-        case Kind::horizontal: return layer_factor * static_cast<double>(element.box[2] - element.box[0]);
-        case Kind::vertical: return layer_factor * 600.0;
-        case Kind::via: return 900.0;
-        default: return 20.0;
+    // Tabulate the base price of each shape
+    base_price.assign(elements.size(), 0.0);
+    for (std::size_t e = 0; e < elements.size(); ++e) {
+        const Element& element = elements[e];
+        // Metal2 costs more than Metal1 so that it is used only where Metal1 cannot close a net
+        double layer_factor = element.layer == metal2 ? 1.5 : 1.0;
+        switch (element.kind) {
+            case Kind::horizontal: base_price[e] = layer_factor * static_cast<double>(element.box[2] - element.box[0]); break;
+            case Kind::vertical: base_price[e] = layer_factor * 600.0; break;
+            case Kind::via: base_price[e] = 900.0; break;
+            default: base_price[e] = 20.0;
+        }
     }
 }
 

@@ -42,17 +42,23 @@ void Router::start_search() {
         }
     }
     climb = 600.0 / static_cast<double>(row.track_pitch);
+
+    // Sort the hard lists for the look-ups of the path's own clashes
+    for (std::vector<int>& hard : hard_near) std::sort(hard.begin(), hard.end());
 }
 
 // Count the shapes of the last few steps of a path that a new shape may not stand beside. The
 // prices see only shapes already laid, so without this count a path crowds itself, as an
-// upright Metal1 landing does with the node one track over in its column.
+// upright Metal1 landing does with the node one track over in its column. A step and its two
+// landings are distinct shapes, and each hard list is sorted and holds a shape once, so the count
+// is the sum of three look-ups.
 int Router::path_clashes(int shape, int from) const {
-    if (hard_near[shape].empty()) return 0;
+    const std::vector<int>& hard = hard_near[shape];
+    if (hard.empty()) return 0;
+    auto holds = [&](int other) { return other >= 0 && std::binary_search(hard.begin(), hard.end(), other); };
     int count = 0;
     for (int at = from, step = 0; step < path_reach && at >= 0 && !in_tree[at]; ++step, at = path_from[at])
-        for (int other : hard_near[shape])
-            count += other == at || other == landing1_of[at] || other == landing_of[at];
+        count += holds(at) + holds(landing1_of[at]) + holds(landing_of[at]);
     return count;
 }
 

@@ -159,7 +159,7 @@ struct Router {
 
     // Prices, ownership and the negotiation, in negotiation.cpp
     void start_negotiation();
-    double base_cost(int e) const;
+    double base_cost(int e) const { return base_price[e]; }
     int crowd(int e, int net) const;
     void count_use(int net, int e, int step);
     double price_with(int e, int net, int extra) const;
@@ -178,6 +178,7 @@ struct Router {
     int patience_now() const { return best_overused > far_conflicts ? far_patience : patience; }
     void negotiate();
 
+    std::vector<double> base_price;
     std::vector<std::vector<int>> users;
     std::vector<double> history;
     std::map<std::pair<int, int>, double> choice_history;
