@@ -17,7 +17,7 @@ void Router::start_negotiation() {
     owns.assign(names.size(), std::vector<char>(elements.size(), 0));
     run_of.assign(names.size(), -1);
     near_users.assign(elements.size(), 0);
-    own_users.assign(elements.size(), 0);
+    own_users.assign(names.size() * elements.size(), 0);
     kept_clear.assign(elements.size(), 0);
 
     // Tabulate the base price of each shape
@@ -35,30 +35,14 @@ void Router::start_negotiation() {
     }
 }
 
-int Router::crowd(int e, int net) const {
-    if (net == routing) return near_users[e] - own_users[e] + kept_clear[e];
-    int count = kept_clear[e];
-    for (int user : users[e]) count += user != net;
-    for (const Neighbour& neighbour : near[e])
-        for (int user : users[neighbour.other])
-            if (user != net || neighbour.kind == Near::hard) ++count;
-    return count;
-}
-
 void Router::count_use(int net, int e, int step) {
+    int* own = &own_users[static_cast<std::size_t>(net) * shape_count];
     near_users[e] += step;
-    if (net == routing) { own_users[e] += step; own_touched.push_back(e); }
-    for (const Neighbour& neighbour : near[e]) {
-        near_users[neighbour.other] += step;
-        if (net == routing && neighbour.kind != Near::hard) {
-            own_users[neighbour.other] += step;
-            own_touched.push_back(neighbour.other);
-        }
+    own[e] += step;
+    for (std::size_t at = close_first[e]; at < close_first[e + 1]; ++at) {
+        near_users[close[at].other] += step;
+        if (!close[at].hard) own[close[at].other] += step;
     }
-}
-
-double Router::price_with(int e, int net, int extra) const {
-    return (base_cost(e) + history[e]) * (1.0 + pressure * (crowd(e, net) + extra));
 }
 
 double Router::choice_price(int gate, int index, int net) const {
@@ -125,8 +109,7 @@ void Router::release(int net) {
 // that filling the shapes between would close
 bool Router::bridges_own(const Neighbour& neighbour, int net) const {
     if (neighbour.kind != Near::bridged) return false;
-    const std::vector<int>& others = users[neighbour.other];
-    return std::find(others.begin(), others.end(), net) != others.end() || fixed_net[neighbour.other] == net;
+    return owns[net][neighbour.other] != 0 || fixed_net[neighbour.other] == net;
 }
 
 // List the shapes that fill such a gap: the node between two stacked shapes, or the wires and
@@ -149,16 +132,6 @@ std::vector<int> Router::shapes_between(const Neighbour& neighbour) const {
         shapes.push_back(lower ? node[c + 1][neighbour.band] : m2node[c + 1][neighbour.band]);
     }
     return shapes;
-}
-
-// Tell whether a used shape is shared or too close to a shape it must not near
-bool Router::in_conflict(int e) const {
-    bool bad = users[e].size() > 1 || (!users[e].empty() && kept_clear[e] > 0);
-    for (const Neighbour& neighbour : near[e])
-        for (int user : users[neighbour.other])
-            for (int mine : users[e])
-                if (user != mine || neighbour.kind == Near::hard) bad = true;
-    return bad;
 }
 
 // Keep a copy of the routing of a list of nets

@@ -76,9 +76,6 @@ double Router::bound(int e) const {
 // Grow one net's tree: from its run or first terminal, join the nearest terminal each time
 bool Router::route_net(int net) {
     NetPlan& plan = plans[net];
-    for (int e : own_touched) own_users[e] = 0;
-    own_touched.clear();
-    routing = net;
     for (int e : tree) in_tree[e] = 0;
     tree.clear();
     auto add_tree = [&](int e) {

@@ -28,16 +28,6 @@ double Router::union_area(const std::vector<Box>& boxes) {
     return area;
 }
 
-// Tell whether a shape is open to a net and neither used nor neared by another
-bool Router::free_for(int e, int net) const {
-    if (!usable(e, net)) return false;
-    for (int user : users[e]) if (user != net) return false;
-    for (const Neighbour& neighbour : near[e])
-        for (int user : users[neighbour.other])
-            if (user != net || neighbour.kind == Near::hard) return false;
-    return true;
-}
-
 // List the fixed straps of each net
 void Router::start_pieces() {
     fixed_of.assign(names.size(), {});

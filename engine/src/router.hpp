@@ -116,7 +116,7 @@ struct Router {
     int patch_between(int one, int two) const;
     void classify_near();
     void tabulate_usable();
-    bool usable(int e, int net) const { return net <= signals && open_to[static_cast<std::size_t>(e) * stride + net] != 0; }
+    bool usable(int e, int net) const { return net <= signals && open_to[static_cast<std::size_t>(net) * shape_count + e] != 0; }
 
     std::vector<std::string> names;
     std::map<std::string, int> net_index;
@@ -137,10 +137,18 @@ struct Router {
     std::vector<std::vector<Neighbour>> near;
     int pairs = 0;
     std::vector<std::vector<int>> hard_near;
+    // A flat copy of the near lists, each shape with a mark for the hard ones, for the loops that
+    // count users
+    struct Close {
+        int other;
+        bool hard;
+    };
+    std::vector<std::size_t> close_first;
+    std::vector<Close> close;
     std::vector<std::set<int>> closed;
     std::vector<int> fixed_net;
-    std::size_t stride = 1;
-    std::vector<char> open_to;
+    std::size_t shape_count = 0;
+    std::vector<char> open_to;  // the shapes of one net together, since a search reads one net's
 
     // Gate contacts, net terminals and pin runs, in terminals.cpp
     void gather_gates();
@@ -160,9 +168,12 @@ struct Router {
     // Prices, ownership and the negotiation, in negotiation.cpp
     void start_negotiation();
     double base_cost(int e) const { return base_price[e]; }
-    int crowd(int e, int net) const;
+    int own_share(int net, int e) const { return own_users[static_cast<std::size_t>(net) * shape_count + e]; }
+    int crowd(int e, int net) const { return near_users[e] - own_share(net, e) + kept_clear[e]; }
     void count_use(int net, int e, int step);
-    double price_with(int e, int net, int extra) const;
+    double price_with(int e, int net, int extra) const {
+        return (base_cost(e) + history[e]) * (1.0 + pressure * (crowd(e, net) + extra));
+    }
     double price(int e, int net) const { return price_with(e, net, 0); }
     double choice_price(int gate, int index, int net) const;
     bool clash_free(int gate, int index) const;
@@ -171,7 +182,8 @@ struct Router {
     void release(int net);
     bool bridges_own(const Neighbour& neighbour, int net) const;
     std::vector<int> shapes_between(const Neighbour& neighbour) const;
-    bool in_conflict(int e) const;
+    // A used shape is in conflict when shared, or near a user of another net or across a hard pair
+    bool in_conflict(int e) const { return users[e].size() > 1 || (users[e].size() == 1 && crowd(e, users[e].front()) > 0); }
     Saved save_nets(const std::vector<int>& nets) const;
     void restore_nets(const Saved& saved);
     void print_conflict(const char* label, int e) const;
@@ -188,12 +200,12 @@ struct Router {
     std::vector<int> run_of;
     double pressure = 0.5;
     static constexpr int iterations = 200;
-    // Count, for every shape, the users of it and of the shapes near it, and for the net being
-    // routed its own share of that count, so a price needs no walk over the near shapes
+    // Count, for every shape, the users of it and of the shapes near it, and for each net its own
+    // share of that count, so a price needs no walk over the near shapes. The crowd of a shape for
+    // a net is then its users of other nets and the users near it of other nets, or of any net
+    // across a hard pair.
     std::vector<int> near_users, own_users;
     std::vector<int> kept_clear;  // chosen pins whose access area holds the shape
-    std::vector<int> own_touched;
-    int routing = 0;
     std::vector<int> net_order;
     int iteration = 0, overused = -1, best_overused = -1, best_round = 0;
     Saved best_routing;
@@ -204,7 +216,7 @@ struct Router {
 
     // Small pieces, in pieces.cpp
     static double union_area(const std::vector<Box>& boxes);
-    bool free_for(int e, int net) const;
+    bool free_for(int e, int net) const { return usable(e, net) && crowd(e, net) == kept_clear[e]; }
     void start_pieces();
     std::vector<Length> grow_pieces(int net, bool priced);
     void finish_pieces();

@@ -406,6 +406,16 @@ void Router::tabulate_usable() {
         for (const Neighbour& neighbour : near[e])
             if (neighbour.kind == Near::hard) hard_near[e].push_back(neighbour.other);
 
+    // Copy the near lists flat, with the hard ones marked
+    close_first.assign(elements.size() + 1, 0);
+    close.clear();
+    close.reserve(2 * static_cast<std::size_t>(pairs));
+    for (std::size_t e = 0; e < elements.size(); ++e) {
+        close_first[e] = close.size();
+        for (const Neighbour& neighbour : near[e]) close.push_back({neighbour.other, neighbour.kind == Near::hard});
+    }
+    close_first[elements.size()] = close.size();
+
     // Shapes beside another net's fixed strap are closed to every other net
     closed.assign(elements.size(), {});
     fixed_net.assign(elements.size(), 0);
@@ -420,13 +430,13 @@ void Router::tabulate_usable() {
         }
     }
     // Tabulate which net may use each shape
-    stride = static_cast<std::size_t>(signals) + 1;
-    open_to.assign(elements.size() * stride, 0);
+    shape_count = elements.size();
+    open_to.assign((static_cast<std::size_t>(signals) + 1) * shape_count, 0);
     for (std::size_t e = 0; e < elements.size(); ++e) {
         const Element& element = elements[e];
         if (element.fixed >= 0 || element.kind == Kind::base) continue;
         for (int net : element.allowed)
-            if (!closed[e].count(net)) open_to[e * stride + net] = 1;
+            if (!closed[e].count(net)) open_to[static_cast<std::size_t>(net) * shape_count + e] = 1;
     }
 }
 
