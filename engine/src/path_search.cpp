@@ -45,6 +45,68 @@ void Router::start_search() {
 
     // Sort the hard lists for the look-ups of the path's own clashes
     for (std::vector<int>& hard : hard_near) std::sort(hard.begin(), hard.end());
+    list_bridges();
+}
+
+// List the bridged near shapes of every shape with the shapes that fill each gap
+void Router::list_bridges() {
+    bridge_first.assign(elements.size() + 1, 0);
+    bridges.clear();
+    bridge_shapes.clear();
+    for (std::size_t e = 0; e < elements.size(); ++e) {
+        bridge_first[e] = bridges.size();
+        for (const Neighbour& neighbour : near[e]) {
+            if (neighbour.kind != Near::bridged) continue;
+            std::vector<int> shapes = shapes_between(neighbour);
+            bridges.push_back({neighbour.other, bridge_shapes.size(), bridge_shapes.size() + shapes.size()});
+            bridge_shapes.insert(bridge_shapes.end(), shapes.begin(), shapes.end());
+        }
+    }
+    bridge_first[elements.size()] = bridges.size();
+}
+
+// Fill the horizontal wires that merge shapes of a net lying too close together. A pass that
+// fills nothing ends the loop. A bridge of a net's shape is open when the shape across it is the
+// net's and a shape between is not. Only a bridge of a shape filled in the last pass can be open
+// after it, so another pass runs only when such a bridge is open.
+void Router::fill_bridges(int net) {
+    auto open = [&](const Bridge& bridge) {
+        if (!owns[net][bridge.other] && fixed_net[bridge.other] != net) return false;
+        for (std::size_t at = bridge.first; at < bridge.last; ++at)
+            if (!owns[net][bridge_shapes[at]]) return true;
+        return false;
+    };
+    std::size_t filled_from = owned[net].size();
+    while (true) {
+        // Look for an open bridge of the shapes filled in the last pass
+        if (filled_from < owned[net].size()) {
+            bool any = false;
+            for (std::size_t index = filled_from; index < owned[net].size() && !any; ++index) {
+                int e = owned[net][index];
+                for (std::size_t b = bridge_first[e]; b < bridge_first[e + 1] && !any; ++b) any = open(bridges[b]);
+            }
+            if (!any) return;
+        }
+
+        // Fill every open bridge of the net's shapes in turn
+        bool filled = false;
+        std::vector<int> current = owned[net];
+        filled_from = current.size();
+        for (int e : current) {
+            for (std::size_t b = bridge_first[e]; b < bridge_first[e + 1]; ++b) {
+                const Bridge& bridge = bridges[b];
+                if (!owns[net][bridge.other] && fixed_net[bridge.other] != net) continue;
+                for (std::size_t at = bridge.first; at < bridge.last; ++at) {
+                    int between = bridge_shapes[at];
+                    if (!owns[net][between]) {
+                        occupy(net, between);
+                        filled = true;
+                    }
+                }
+            }
+        }
+        if (!filled) return;
+    }
 }
 
 // Count the shapes of the last few steps of a path that a new shape may not stand beside. The
@@ -237,22 +299,7 @@ bool Router::route_net(int net) {
     }
 
     // Fill the horizontal wires that merge shapes of this net lying too close together
-    bool filled = true;
-    while (filled) {
-        filled = false;
-        std::vector<int> current = owned[net];
-        for (int e : current) {
-            for (const Neighbour& neighbour : near[e]) {
-                if (!bridges_own(neighbour, net)) continue;
-                for (int between : shapes_between(neighbour)) {
-                    if (!owns[net][between]) {
-                        occupy(net, between);
-                        filled = true;
-                    }
-                }
-            }
-        }
-    }
+    fill_bridges(net);
 
     // Grow small pieces at a price
     grow_pieces(net, true);

@@ -34,6 +34,19 @@ void Router::start_pieces() {
     for (std::size_t e = 0; e < elements.size(); ++e)
         if (elements[e].kind == Kind::base && elements[e].fixed > 0) fixed_of[elements[e].fixed].push_back(static_cast<int>(e));
     piece_of.assign(elements.size(), -1);
+    list_touching();
+}
+
+// List for every shape the shapes it touches
+void Router::list_touching() {
+    touch_first.assign(elements.size() + 1, 0);
+    touch.clear();
+    for (std::size_t e = 0; e < elements.size(); ++e) {
+        touch_first[e] = touch.size();
+        for (const Neighbour& neighbour : near[e])
+            if (neighbour.kind == Near::touching) touch.push_back(neighbour.other);
+    }
+    touch_first[elements.size()] = touch.size();
 }
 
 // Grow a net's Metal1 and Metal2 pieces below the least area, one wire and node at a time
@@ -59,13 +72,14 @@ std::vector<Length> Router::grow_pieces(int net, bool priced) {
             while (!stack.empty()) {
                 int e = stack.back();
                 stack.pop_back();
-                for (const Neighbour& neighbour : near[e])
-                    if (neighbour.kind == Near::touching && piece_of[neighbour.other] < 0 &&
-                        elements[neighbour.other].layer == layer && in_metal(neighbour.other)) {
-                        piece_of[neighbour.other] = index;
-                        pieces.back().push_back(neighbour.other);
-                        stack.push_back(neighbour.other);
+                for (std::size_t at = touch_first[e]; at < touch_first[e + 1]; ++at) {
+                    int other = touch[at];
+                    if (piece_of[other] < 0 && elements[other].layer == layer && in_metal(other)) {
+                        piece_of[other] = index;
+                        pieces.back().push_back(other);
+                        stack.push_back(other);
                     }
+                }
             }
         }
         for (int e : metal) piece_of[e] = -1;

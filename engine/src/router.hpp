@@ -218,16 +218,21 @@ struct Router {
     static double union_area(const std::vector<Box>& boxes);
     bool free_for(int e, int net) const { return usable(e, net) && crowd(e, net) == kept_clear[e]; }
     void start_pieces();
+    void list_touching();
     std::vector<Length> grow_pieces(int net, bool priced);
     void finish_pieces();
 
     std::vector<std::vector<int>> fixed_of;
     std::vector<int> piece_of;
+    std::vector<std::size_t> touch_first;
+    std::vector<int> touch;  // the shapes each shape touches, in the order of its near list
     int grown = 0, grown_in_rounds = 0;
     std::vector<Length> small_places;
 
     // Path search of one net, in path_search.cpp
     void start_search();
+    void list_bridges();
+    void fill_bridges(int net);
     int path_clashes(int shape, int from) const;
     double bound(int e) const;
     bool route_net(int net);
@@ -243,6 +248,15 @@ struct Router {
     std::vector<Length> centre_x0, centre_x1, centre_y0, centre_y1;
     double climb = 0;
     std::vector<std::pair<Length, Length>> goals;
+    // The bridged near shapes of every shape, in the order of its near list, with the shapes that
+    // fill each gap
+    struct Bridge {
+        int other;
+        std::size_t first, last;  // range of the filling shapes
+    };
+    std::vector<std::size_t> bridge_first;
+    std::vector<Bridge> bridges;
+    std::vector<int> bridge_shapes;
 
     // Repair of the last conflicts, in repair.cpp
     int conflicts_now(std::vector<char>& net_bad) const;
