@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <cstdlib>
 #include <iostream>
-#include <queue>
 #include <tuple>
 
 #include "router.hpp"
@@ -45,7 +44,73 @@ void Router::start_search() {
 
     // Sort the hard lists for the look-ups of the path's own clashes
     for (std::vector<int>& hard : hard_near) std::sort(hard.begin(), hard.end());
+    box_of.assign(elements.size(), Box{});
+    layer_of.assign(elements.size(), 0);
+    for (std::size_t e = 0; e < elements.size(); ++e) {
+        box_of[e] = elements[e].box;
+        layer_of[e] = elements[e].layer;
+    }
+    widest = std::max({rules.metal1_space, rules.metal2_space, rules.via1_space});
     list_bridges();
+
+    // Copy the links of the grid flat, with the vias marked
+    graph_first.assign(elements.size() + 1, 0);
+    graph.clear();
+    is_via.assign(elements.size(), 0);
+    for (std::size_t e = 0; e < elements.size(); ++e) {
+        graph_first[e] = graph.size();
+        graph.insert(graph.end(), elements[e].neighbours.begin(), elements[e].neighbours.end());
+        is_via[e] = elements[e].kind == Kind::via;
+    }
+    graph_first[elements.size()] = graph.size();
+}
+
+// Keep the heap order from an entry up to the top
+void Router::sift_up(std::size_t at) {
+    auto sooner = [](const Entry& one, const Entry& two) {
+        return std::tie(one.least, one.so_far, one.shape) < std::tie(two.least, two.so_far, two.shape);
+    };
+    Entry entry = queue[at];
+    while (at > 0) {
+        std::size_t parent = (at - 1) / 4;
+        if (!sooner(entry, queue[parent])) break;
+        queue[at] = queue[parent];
+        at = parent;
+    }
+    queue[at] = entry;
+}
+
+// Keep the heap order from an entry down to the leaves
+void Router::sift_down(std::size_t at) {
+    auto sooner = [](const Entry& one, const Entry& two) {
+        return std::tie(one.least, one.so_far, one.shape) < std::tie(two.least, two.so_far, two.shape);
+    };
+    Entry entry = queue[at];
+    std::size_t count = queue.size();
+    while (true) {
+        std::size_t first = 4 * at + 1;
+        if (first >= count) break;
+        std::size_t best = first;
+        for (std::size_t child = first + 1; child < std::min(first + 4, count); ++child)
+            if (sooner(queue[child], queue[best])) best = child;
+        if (!sooner(queue[best], entry)) break;
+        queue[at] = queue[best];
+        at = best;
+    }
+    queue[at] = entry;
+}
+
+void Router::push(const Entry& entry) {
+    queue.push_back(entry);
+    sift_up(queue.size() - 1);
+}
+
+Router::Entry Router::pop() {
+    Entry top = queue.front();
+    queue.front() = queue.back();
+    queue.pop_back();
+    if (!queue.empty()) sift_down(0);
+    return top;
 }
 
 // List the bridged near shapes of every shape with the shapes that fill each gap
@@ -111,16 +176,33 @@ void Router::fill_bridges(int net) {
 
 // Count the shapes of the last few steps of a path that a new shape may not stand beside. The
 // prices see only shapes already laid, so without this count a path crowds itself, as an
-// upright Metal1 landing does with the node one track over in its column. A step and its two
-// landings are distinct shapes, and each hard list is sorted and holds a shape once, so the count
-// is the sum of three look-ups.
-int Router::path_clashes(int shape, int from) const {
+// upright Metal1 landing does with the node one track over in its column. The search walks the
+// last steps once for each shape it expands; no relaxation from that shape changes them, since
+// every step costs more than nothing.
+void Router::walk_path(int from) {
+    walked.clear();
+    for (int at = from, step = 0; step < path_reach && at >= 0 && !in_tree[at]; ++step, at = path_from[at])
+        for (int shape : {at, landing1_of[at], landing_of[at]})
+            if (shape >= 0) walked.push_back(shape);
+}
+
+// A step and its two landings are distinct shapes, and each hard list is sorted and holds a shape
+// once, so the count is a look-up for each shape walked. A hard pair shares a layer and stands
+// closer than the widest space rule, so other shapes are passed over without a look-up.
+int Router::path_clashes(int shape) const {
     const std::vector<int>& hard = hard_near[shape];
     if (hard.empty()) return 0;
-    auto holds = [&](int other) { return other >= 0 && std::binary_search(hard.begin(), hard.end(), other); };
+    const Box& box = box_of[shape];
+    int layer = layer_of[shape];
     int count = 0;
-    for (int at = from, step = 0; step < path_reach && at >= 0 && !in_tree[at]; ++step, at = path_from[at])
-        count += holds(at) + holds(landing1_of[at]) + holds(landing_of[at]);
+    for (int other : walked) {
+        if (layer_of[other] != layer) continue;
+        const Box& near_box = box_of[other];
+        if (near_box[0] - box[2] >= widest || box[0] - near_box[2] >= widest || near_box[1] - box[3] >= widest ||
+            box[1] - near_box[3] >= widest)
+            continue;
+        count += std::binary_search(hard.begin(), hard.end(), other);
+    }
     return count;
 }
 
@@ -175,8 +257,7 @@ bool Router::route_net(int net) {
         if (pending_nodes.empty() && pending_gates.empty()) break;
         for (int e : searched) { path_cost[e] = 1e300; path_from[e] = -1; landing_of[e] = -1; landing1_of[e] = -1; }
         searched.clear();
-        using Entry = std::tuple<double, double, int>;  // bound, price so far, shape
-        std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> queue;
+        queue.clear();
         std::map<int, std::pair<int, int>> target;  // node -> (gate or -1, choice)
         for (int n : pending_nodes) target[n] = {-1, -1};
         for (int g : pending_gates)
@@ -197,36 +278,39 @@ bool Router::route_net(int net) {
         for (auto& [n, owner] : target) aimed[n] = 1;
         goals.clear();
         for (auto& [n, owner] : target) goals.push_back({centre_x0[n], centre_y0[n]});
-        for (int n : starts) queue.push({path_cost[n] + bound(n), path_cost[n], n});
-        for (int e : tree) { path_cost[e] = 0; searched.push_back(e); queue.push({bound(e), 0.0, e}); }
+        for (int n : starts) queue.push_back({path_cost[n] + bound(n), path_cost[n], n});
+        for (int e : tree) { path_cost[e] = 0; searched.push_back(e); queue.push_back({bound(e), 0.0, e}); }
+        for (std::size_t at = queue.size() / 4 + 1; at-- > 0;)
+            if (at < queue.size()) sift_down(at);
         int reached = -1;
         double reached_cost = 1e300;
         while (!queue.empty()) {
-            auto [least, distance_so_far, e] = queue.top();
-            queue.pop();
+            auto [least, distance_so_far, e] = pop();
             if (distance_so_far > path_cost[e]) continue;
             if (least >= reached_cost) break;
+            walk_path(e);
             auto hit = aimed[e] ? target.find(e) : target.end();
             if (hit != target.end() && (!in_tree[e] || hit->second.first >= 0)) {
                 double finish = distance_so_far;
                 if (hit->second.first >= 0) {
                     int contact = gates[hit->second.first].choices[hit->second.second].cap;
                     finish += choice_price(hit->second.first, hit->second.second, net) +
-                              (base_cost(contact) + history[contact]) * pressure * path_clashes(contact, e);
+                              (base_cost(contact) + history[contact]) * pressure * path_clashes(contact);
                 }
                 if (finish < reached_cost) { reached_cost = finish; reached = e; }
             }
-            for (int other : elements[e].neighbours) {
+            for (std::size_t link = graph_first[e]; link < graph_first[e + 1]; ++link) {
+                int other = graph[link];
                 if (!usable(other, net)) continue;
                 int landing = -1, landing2 = -1;
-                double step = price_with(other, net, path_clashes(other, e));
-                if (elements[other].kind == Kind::via) {
+                double step = price_with(other, net, path_clashes(other));
+                if (is_via[other]) {
                     // Take the cheaper of the flat and the upright landing on each layer
                     int c = site_column[elements[other].column], t = elements[other].track;
                     double best_lower = 1e300;
                     for (int option : {caps[c][t], upright1[c][t]}) {
                         if (option < 0 || !usable(option, net)) continue;
-                        double option_price = price_with(option, net, path_clashes(option, e));
+                        double option_price = price_with(option, net, path_clashes(option));
                         if (option_price < best_lower) { best_lower = option_price; landing = option; }
                     }
                     if (landing < 0) continue;
@@ -234,7 +318,7 @@ bool Router::route_net(int net) {
                     for (int option : {m2cap[elements[other].column][elements[other].upper],
                                        m2upright[elements[other].column][elements[other].upper]}) {
                         if (option < 0 || !usable(option, net)) continue;
-                        double option_price = price_with(option, net, path_clashes(option, e));
+                        double option_price = price_with(option, net, path_clashes(option));
                         if (option_price < best_landing) { best_landing = option_price; landing2 = option; }
                     }
                     if (landing2 < 0) continue;
@@ -246,7 +330,12 @@ bool Router::route_net(int net) {
                     path_from[other] = e;
                     landing_of[other] = landing2;
                     landing1_of[other] = landing;
-                    queue.push({path_cost[other] + bound(other), path_cost[other], other});
+
+                    // Leave out of the queue a shape whose bound reaches the best finish, since
+                    // the search would stop at it
+                    if (path_cost[other] >= reached_cost) continue;
+                    double least_there = path_cost[other] + bound(other);
+                    if (least_there < reached_cost) push({least_there, path_cost[other], other});
                 }
             }
         }

@@ -233,7 +233,8 @@ struct Router {
     void start_search();
     void list_bridges();
     void fill_bridges(int net);
-    int path_clashes(int shape, int from) const;
+    void walk_path(int from);
+    int path_clashes(int shape) const;
     double bound(int e) const;
     bool route_net(int net);
 
@@ -248,6 +249,26 @@ struct Router {
     std::vector<Length> centre_x0, centre_x1, centre_y0, centre_y1;
     double climb = 0;
     std::vector<std::pair<Length, Length>> goals;
+    std::vector<int> walked;  // the shapes of the last steps of the path to the shape expanded
+    std::vector<Box> box_of;
+    std::vector<int> layer_of;
+    Length widest = 0;  // the widest space rule
+    // The links of the grid and the via marks, flat
+    std::vector<std::size_t> graph_first;
+    std::vector<int> graph;
+    std::vector<char> is_via;
+    // The search queue, kept between searches: a heap of four branches, least bound first, then
+    // least price so far, then least shape. No two entries are equal, since a shape enters again
+    // only at a lower price, so any heap takes them out in one order.
+    struct Entry {
+        double least, so_far;
+        int shape;
+    };
+    std::vector<Entry> queue;
+    void sift_up(std::size_t at);
+    void sift_down(std::size_t at);
+    void push(const Entry& entry);
+    Entry pop();
     // The bridged near shapes of every shape, in the order of its near list, with the shapes that
     // fill each gap
     struct Bridge {
