@@ -44,13 +44,9 @@ void Router::start_search() {
 
     // Sort the hard lists for the look-ups of the path's own clashes
     for (std::vector<int>& hard : hard_near) std::sort(hard.begin(), hard.end());
-    box_of.assign(elements.size(), Box{});
-    layer_of.assign(elements.size(), 0);
-    for (std::size_t e = 0; e < elements.size(); ++e) {
-        box_of[e] = elements[e].box;
-        layer_of[e] = elements[e].layer;
-    }
-    widest = std::max({rules.metal1_space, rules.metal2_space, rules.via1_space});
+    hard_marks.assign(elements.size(), 0);
+    for (std::size_t e = 0; e < elements.size(); ++e)
+        for (int other : hard_near[e]) hard_marks[e] |= mark_of(other);
     list_bridges();
 
     // Copy the links of the grid flat, with the vias marked
@@ -135,10 +131,11 @@ void Router::list_bridges() {
 // net's and a shape between is not. Only a bridge of a shape filled in the last pass can be open
 // after it, so another pass runs only when such a bridge is open.
 void Router::fill_bridges(int net) {
+    const char* mine = owns[net].data();
     auto open = [&](const Bridge& bridge) {
-        if (!owns[net][bridge.other] && fixed_net[bridge.other] != net) return false;
+        if (!mine[bridge.other] && fixed_net[bridge.other] != net) return false;
         for (std::size_t at = bridge.first; at < bridge.last; ++at)
-            if (!owns[net][bridge_shapes[at]]) return true;
+            if (!mine[bridge_shapes[at]]) return true;
         return false;
     };
     std::size_t filled_from = owned[net].size();
@@ -160,10 +157,10 @@ void Router::fill_bridges(int net) {
         for (int e : current) {
             for (std::size_t b = bridge_first[e]; b < bridge_first[e + 1]; ++b) {
                 const Bridge& bridge = bridges[b];
-                if (!owns[net][bridge.other] && fixed_net[bridge.other] != net) continue;
+                if (!mine[bridge.other] && fixed_net[bridge.other] != net) continue;
                 for (std::size_t at = bridge.first; at < bridge.last; ++at) {
                     int between = bridge_shapes[at];
-                    if (!owns[net][between]) {
+                    if (!mine[between]) {
                         occupy(net, between);
                         filled = true;
                     }
@@ -181,28 +178,26 @@ void Router::fill_bridges(int net) {
 // every step costs more than nothing.
 void Router::walk_path(int from) {
     walked.clear();
+    walked_marks.clear();
+    walked_union = 0;
     for (int at = from, step = 0; step < path_reach && at >= 0 && !in_tree[at]; ++step, at = path_from[at])
         for (int shape : {at, landing1_of[at], landing_of[at]})
-            if (shape >= 0) walked.push_back(shape);
+            if (shape >= 0) {
+                walked.push_back(shape);
+                walked_marks.push_back(mark_of(shape));
+                walked_union |= walked_marks.back();
+            }
 }
 
 // A step and its two landings are distinct shapes, and each hard list is sorted and holds a shape
-// once, so the count is a look-up for each shape walked. A hard pair shares a layer and stands
-// closer than the widest space rule, so other shapes are passed over without a look-up.
+// once, so the count is a look-up for each shape walked whose mark the hard list holds
 int Router::path_clashes(int shape) const {
+    std::uint64_t marks = hard_marks[shape];
+    if ((marks & walked_union) == 0) return 0;
     const std::vector<int>& hard = hard_near[shape];
-    if (hard.empty()) return 0;
-    const Box& box = box_of[shape];
-    int layer = layer_of[shape];
     int count = 0;
-    for (int other : walked) {
-        if (layer_of[other] != layer) continue;
-        const Box& near_box = box_of[other];
-        if (near_box[0] - box[2] >= widest || box[0] - near_box[2] >= widest || near_box[1] - box[3] >= widest ||
-            box[1] - near_box[3] >= widest)
-            continue;
-        count += std::binary_search(hard.begin(), hard.end(), other);
-    }
+    for (std::size_t index = 0; index < walked.size(); ++index)
+        if (marks & walked_marks[index]) count += std::binary_search(hard.begin(), hard.end(), walked[index]);
     return count;
 }
 

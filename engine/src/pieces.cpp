@@ -60,7 +60,8 @@ std::vector<Length> Router::grow_pieces(int net, bool priced) {
         std::vector<int> metal;
         for (int e : owned[net]) if (elements[e].layer == layer) metal.push_back(e);
         if (layer == metal1) metal.insert(metal.end(), fixed_of[net].begin(), fixed_of[net].end());
-        auto in_metal = [&](int e) { return owns[net][e] != 0 || (elements[e].kind == Kind::base && elements[e].fixed == net); };
+        // Only the fixed straps carry a fixed net
+        auto in_metal = [&](int e) { return owns[net][e] != 0 || fixed_net[e] == net; };
         double least_area = layer == metal1 ? rules.metal1_area : rules.metal2_area;
         std::vector<std::vector<int>> pieces;
         for (int start : metal) {
@@ -72,9 +73,10 @@ std::vector<Length> Router::grow_pieces(int net, bool priced) {
             while (!stack.empty()) {
                 int e = stack.back();
                 stack.pop_back();
+                // Touching shapes share a layer
                 for (std::size_t at = touch_first[e]; at < touch_first[e + 1]; ++at) {
                     int other = touch[at];
-                    if (piece_of[other] < 0 && elements[other].layer == layer && in_metal(other)) {
+                    if (piece_of[other] < 0 && in_metal(other)) {
                         piece_of[other] = index;
                         pieces.back().push_back(other);
                         stack.push_back(other);

@@ -3,6 +3,7 @@
 #pragma once
 
 #include <chrono>
+#include <cstdint>
 #include <map>
 #include <set>
 #include <string>
@@ -250,9 +251,12 @@ struct Router {
     double climb = 0;
     std::vector<std::pair<Length, Length>> goals;
     std::vector<int> walked;  // the shapes of the last steps of the path to the shape expanded
-    std::vector<Box> box_of;
-    std::vector<int> layer_of;
-    Length widest = 0;  // the widest space rule
+    // Marks of the shapes walked and of each shape's hard list, one bit for each shape number
+    // modulo 64: a shape whose mark misses the hard list's marks is not in it
+    std::vector<std::uint64_t> walked_marks;
+    std::uint64_t walked_union = 0;
+    std::vector<std::uint64_t> hard_marks;
+    static std::uint64_t mark_of(int shape) { return std::uint64_t{1} << (shape & 63); }
     // The links of the grid and the via marks, flat
     std::vector<std::size_t> graph_first;
     std::vector<int> graph;
