@@ -42,8 +42,7 @@ void Router::start_search() {
     }
     climb = 600.0 / static_cast<double>(row.track_pitch);
 
-    // Sort the hard lists for the look-ups of the path's own clashes
-    for (std::vector<int>& hard : hard_near) std::sort(hard.begin(), hard.end());
+    // Mark the hard lists for the path's own clashes
     hard_marks.assign(elements.size(), 0);
     for (std::size_t e = 0; e < elements.size(); ++e)
         for (int other : hard_near[e]) hard_marks[e] |= mark_of(other);
@@ -189,15 +188,16 @@ void Router::walk_path(int from) {
             }
 }
 
-// A step and its two landings are distinct shapes, and each hard list is sorted and holds a shape
-// once, so the count is a look-up for each shape walked whose mark the hard list holds
+// A step and its two landings are distinct shapes, and each hard list holds a shape once, so the
+// count is a look-up for each shape walked whose mark the hard list holds. A straight count over
+// the short list is quicker than a binary search, whose branches the processor cannot foresee.
 int Router::path_clashes(int shape) const {
     std::uint64_t marks = hard_marks[shape];
     if ((marks & walked_union) == 0) return 0;
     const std::vector<int>& hard = hard_near[shape];
     int count = 0;
     for (std::size_t index = 0; index < walked.size(); ++index)
-        if (marks & walked_marks[index]) count += std::binary_search(hard.begin(), hard.end(), walked[index]);
+        if (marks & walked_marks[index]) count += static_cast<int>(std::count(hard.begin(), hard.end(), walked[index]));
     return count;
 }
 

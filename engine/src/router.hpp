@@ -251,12 +251,13 @@ struct Router {
     double climb = 0;
     std::vector<std::pair<Length, Length>> goals;
     std::vector<int> walked;  // the shapes of the last steps of the path to the shape expanded
-    // Marks of the shapes walked and of each shape's hard list, one bit for each shape number
-    // modulo 64: a shape whose mark misses the hard list's marks is not in it
+    // Marks of the shapes walked and of each shape's hard list, one of 64 bits for each shape
+    // number, spread by a multiplicative hash since near shapes have near numbers: a shape whose
+    // mark misses the hard list's marks is not in it
     std::vector<std::uint64_t> walked_marks;
     std::uint64_t walked_union = 0;
     std::vector<std::uint64_t> hard_marks;
-    static std::uint64_t mark_of(int shape) { return std::uint64_t{1} << (shape & 63); }
+    static std::uint64_t mark_of(int shape) { return std::uint64_t{1} << ((static_cast<std::uint32_t>(shape) * 2654435761u) >> 26); }
     // The links of the grid and the via marks, flat
     std::vector<std::size_t> graph_first;
     std::vector<int> graph;
