@@ -216,8 +216,11 @@ Review of the first drawn cell
      - The engine takes minutes per cell, so each engine fault that re-solves
        every cell costs far more than its budget.
      - medium
-     - Not fixed. The chain takes about a second, but the routing attempts take
-       about 290 s of CPU. The fault builds draw their cells in parallel.
+     - Partly fixed. The chain takes about a second, and the routing attempts take
+       most of the solve's CPU, which the pending row gives. The router keeps its
+       counts per net and searches with less recomputation, and a closing try at
+       sites that failed before skips the routing. The fault builds draw their cells
+       in parallel.
      - The engine's printed solve statistics, the CPU time that each build step
        prints, and the pending row ``plan:figure:engine_cpu:knitflop_dfrbp_1``.
 
