@@ -219,8 +219,8 @@ Review of the first drawn cell
      - Partly fixed. The chain takes about a second, and the routing attempts take
        most of the solve's CPU, which the pending row gives. The router keeps its
        counts per net and searches with less recomputation, and a closing try at
-       sites that failed before skips the routing. The fault builds draw their cells
-       in parallel.
+       sites that failed before skips the routing. Each fault remakes only the cell
+       it is judged on and recompiles only the sources its patch changes.
      - The engine's printed solve statistics, the CPU time that each build step
        prints, and the pending row ``plan:figure:engine_cpu:knitflop_dfrbp_1``.
 
