@@ -90,7 +90,7 @@ The engine reads a cell problem (its primitives and their devices, ports, keep-a
 |---|---|---|
 | primitive | order, orientation and slot of each device, diffusion sharing, gate positions, keep-apart pairs inside the primitive | z3, least width then fewest diffusion breaks, both proved for the placement alone, then the most gates of one net on a straight poly and the most edges a neighbour can share |
 | cell | order and flip of the primitives, sharing across their edges, keep-apart reach between them | exact dynamic programming over the primitives placed so far, the last one and the distance back to each keep-apart diffusion; fewest nets passing over one primitive, then least passing length (the nets passing over each primitive times its width, summed), then least width, then shortest crossing length, then fewest breaks |
-| routing | gate contact places and tracks with z3, then every wire on a grid of Metal1 tracks and columns and Metal2 above them, and a pin for each port | negotiated congestion for a counted number of rounds with an A* bound on each path search, Via1 landings flat or upright, Metal1 patches that join an upright landing to the next track of its column, and pieces below the least area grown inside the negotiation; an attempt whose conflicts stay in the hundreds stops early; from the round with the fewest conflicts, a counted repair routes each net in conflict again and then negotiates the nets near the conflicts alone; widening opens the breaks nearest to the shapes left in conflict, then 24 tries close sites again |
+| routing | gate contact places and tracks with z3, then every wire on a grid of Metal1 tracks and columns and Metal2 above them, and a pin for each port | negotiated congestion for a counted number of rounds with an A* bound on each path search, Via1 landings flat or upright, Metal1 patches that join an upright landing to the next track of its column, and pieces below the least area grown inside the negotiation; an attempt whose conflicts stay in the hundreds stops early; from the round with the fewest conflicts, a counted repair routes each net in conflict again and then negotiates the nets near the conflicts alone; widening opens the breaks nearest to the shapes left in conflict, then 24 tries close sites again, and a try at sites that failed before is not routed again, since the router is deterministic |
 
 The programme at the cell level keeps two chains of equal width apart when they leave a keep-apart partner at different distances, so the width it returns is least among the chains of least passing length, with every keep-apart reach held. A chain of least width puts more nets over each primitive, and the router then opens more sites than the placement saved. The ctest keep_apart_chain compares it with a search over every order and flip.
 
