@@ -62,9 +62,6 @@ void Router::start_search() {
 
 // Keep the heap order from an entry up to the top
 void Router::sift_up(std::size_t at) {
-    auto sooner = [](const Entry& one, const Entry& two) {
-        return std::tie(one.least, one.so_far, one.shape) < std::tie(two.least, two.so_far, two.shape);
-    };
     Entry entry = queue[at];
     while (at > 0) {
         std::size_t parent = (at - 1) / 4;
@@ -77,9 +74,6 @@ void Router::sift_up(std::size_t at) {
 
 // Keep the heap order from an entry down to the leaves
 void Router::sift_down(std::size_t at) {
-    auto sooner = [](const Entry& one, const Entry& two) {
-        return std::tie(one.least, one.so_far, one.shape) < std::tie(two.least, two.so_far, two.shape);
-    };
     Entry entry = queue[at];
     std::size_t count = queue.size();
     while (true) {
@@ -131,8 +125,9 @@ void Router::list_bridges() {
 // after it, so another pass runs only when such a bridge is open.
 void Router::fill_bridges(int net) {
     const char* mine = owns[net].data();
+    auto across_is_mine = [&](const Bridge& bridge) { return mine[bridge.other] || fixed_net[bridge.other] == net; };
     auto open = [&](const Bridge& bridge) {
-        if (!mine[bridge.other] && fixed_net[bridge.other] != net) return false;
+        if (!across_is_mine(bridge)) return false;
         for (std::size_t at = bridge.first; at < bridge.last; ++at)
             if (!mine[bridge_shapes[at]]) return true;
         return false;
@@ -156,7 +151,7 @@ void Router::fill_bridges(int net) {
         for (int e : current) {
             for (std::size_t b = bridge_first[e]; b < bridge_first[e + 1]; ++b) {
                 const Bridge& bridge = bridges[b];
-                if (!mine[bridge.other] && fixed_net[bridge.other] != net) continue;
+                if (!across_is_mine(bridge)) continue;
                 for (std::size_t at = bridge.first; at < bridge.last; ++at) {
                     int between = bridge_shapes[at];
                     if (!mine[between]) {

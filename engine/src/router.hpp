@@ -7,6 +7,7 @@
 #include <map>
 #include <set>
 #include <string>
+#include <tuple>
 #include <utility>
 #include <vector>
 
@@ -269,6 +270,10 @@ struct Router {
         double least, so_far;
         int shape;
     };
+    // Order the queue by bound, then price so far, then shape
+    static bool sooner(const Entry& one, const Entry& two) {
+        return std::tie(one.least, one.so_far, one.shape) < std::tie(two.least, two.so_far, two.shape);
+    }
     std::vector<Entry> queue;
     void sift_up(std::size_t at);
     void sift_down(std::size_t at);
