@@ -60,6 +60,9 @@ PORT_LINE = re.compile(r"\s*(LAYER \S+ ;|RECT(?: -?[0-9.]+){4} ;)\s*")
 # thousand, and a larger cache saves CPU time without changing the result.
 MALLOC_CACHE = "glibc.malloc.tcache_count=65535"
 
+# Names that the LEF copies and the netlist can carry as they are
+NAME = re.compile(r"[A-Za-z0-9_]+")
+
 # Pin statements of a macro
 PIN_LINE = re.compile(r"^[ \t]*PIN[ \t]+(\S+)[ \t]*$", re.M)
 SUPPLY = re.compile(r"^[ \t]*USE[ \t]+(?:POWER|GROUND)[ \t]*;", re.M)
@@ -105,7 +108,7 @@ def signal_pins(macro):
     """
     pins = []
     for name in PIN_LINE.findall(macro):
-        if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+        if not NAME.fullmatch(name):
             raise CheckError("pin name %r has characters other than letters, digits and _" % name)
         if not SUPPLY.search(block(macro, "PIN", name).group(0)):
             pins.append(name)
@@ -331,7 +334,7 @@ def main(argv=None):
     parser.add_argument("--runs", default=str(REPOSITORY / "build" / "runs"))
     parser.add_argument("--single-run", action="store_true")
     arguments = parser.parse_args(argv)
-    if not re.fullmatch(r"[A-Za-z0-9_]+", arguments.cell):
+    if not NAME.fullmatch(arguments.cell):
         parser.error("cell name %r has characters other than letters, digits and _" % arguments.cell)
     print("pin_access.py: checking %s from %s" % (arguments.cell, arguments.lef), flush=True)
 

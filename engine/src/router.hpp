@@ -111,6 +111,8 @@ struct Router {
     int add(Element element);
     void build_elements();
     void link(int one, int two);
+    void link_layer(const std::vector<std::vector<int>>& across, const std::vector<std::vector<int>>& up,
+                    const std::vector<std::vector<int>>& nodes, int columns, int rows);
     void link_neighbours();
     std::pair<int, int> columns_of(const Element& element) const;
     int band_of(int layer, Length y0, Length y1) const;

@@ -236,30 +236,29 @@ void Router::link(int one, int two) {
     elements[two].neighbours.push_back(one);
 }
 
+// Link the wires of one layer to its nodes
+// Each node gets its links in the same order as when the layers and vias were
+// linked column by column, so the router's search order is unchanged.
+void Router::link_layer(const std::vector<std::vector<int>>& across, const std::vector<std::vector<int>>& up,
+                        const std::vector<std::vector<int>>& nodes, int columns, int rows) {
+    for (int c = 0; c < columns; ++c)
+        for (int t = 0; t < rows; ++t) {
+            if (c + 1 < columns) {
+                link(across[c][t], nodes[c][t]);
+                link(across[c][t], nodes[c + 1][t]);
+            }
+            if (t + 1 < rows) {
+                link(up[c][t], nodes[c][t]);
+                link(up[c][t], nodes[c][t + 1]);
+            }
+        }
+}
+
 // Link neighbours
 void Router::link_neighbours() {
-    for (int c = 0; c < column_count; ++c)
-        for (int t = 0; t < track_count; ++t) {
-            if (c + 1 < column_count) {
-                link(horizontal[c][t], node[c][t]);
-                link(horizontal[c][t], node[c + 1][t]);
-            }
-            if (t + 1 < track_count) {
-                link(vertical[c][t], node[c][t]);
-                link(vertical[c][t], node[c][t + 1]);
-            }
-        }
+    link_layer(horizontal, vertical, node, column_count, track_count);
+    link_layer(m2horizontal, m2vertical, m2node, site_count, m2_count);
     for (int k = 0; k < site_count; ++k) {
-        for (int u = 0; u < m2_count; ++u) {
-            if (k + 1 < site_count) {
-                link(m2horizontal[k][u], m2node[k][u]);
-                link(m2horizontal[k][u], m2node[k + 1][u]);
-            }
-            if (u + 1 < m2_count) {
-                link(m2vertical[k][u], m2node[k][u]);
-                link(m2vertical[k][u], m2node[k][u + 1]);
-            }
-        }
         for (int t = 0; t < track_count; ++t) {
             if (via[k][t] < 0) continue;
             link(via[k][t], node[site_column[k]][t]);
