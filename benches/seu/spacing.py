@@ -1,0 +1,467 @@
+# Sensitive-pair spacing of DICE cells
+
+"""Measure the least distance between the diffusions of the two nets of each sensitive pair.
+
+usage: spacing.py CELL [CELL ...] [--gds PATTERN] [--pairs PATTERN] [--netlist PATH] [--report PATH]
+
+A pair file holds one pair a line, FIRST SECOND followed by any key=value words, which are
+not read. Lines starting with # are comments. Both nets must be nets of the cell's subckt in the
+extracted netlist and carry a Metal1 text label (8/25) in the GDS.
+
+Nets are traced by KLayout's netlist extraction from the labels. A pair's same-type distance is
+the least over its nmos-nmos and pmos-pmos diffusions, its opposite-type distance the least over
+its nmos-pmos diffusions. Distances are edge to edge in um, rounded down to the database unit so
+that a figure never overstates a spacing. The script prints least_pair_distance_um and
+least_opposite_pair_distance_um, each the least over all pairs of all cells given.
+Exit codes: 0 measured, 2 missing or garbled input.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+SCRIPT = "benches/seu/spacing.py"
+
+# Kit layers, (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+NWELL = (31, 0)
+
+DEVICE_TYPES = ("nmos", "pmos")
+
+# First record of a GDS stream, HEADER of length 6
+GDS_HEADER = bytes([0x00, 0x06, 0x00, 0x02])
+
+# Pair file words
+NET_WORD = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.$/<>\[\]]*")
+KEY_VALUE_WORD = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([^=\s]+)")
+
+
+class SpacingError(Exception):
+    pass
+
+
+class ArgumentParser(argparse.ArgumentParser):
+    """Parser that reports usage errors as bad input"""
+
+    def error(self, message):
+        sys.stderr.write("%s: error: %s\n" % (SCRIPT, message))
+        sys.exit(2)
+
+
+# Input readers
+
+def read_text(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise SpacingError("%s not found: %s" % (what, path))
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpacingError("cannot read %s %s: %s" % (what, path, error))
+
+
+def read_pairs(path):
+    """Return [(first, second)] from a pair file, refusing any line of another shape."""
+    text = read_text(path, "pair list")
+    pairs = []
+    seen = {}
+    for line_number, line in enumerate(text.splitlines(), 1):
+        where = "%s:%d" % (path, line_number)
+        if line.startswith("#"):
+            continue
+
+        # Split the nets from the options
+        words = line.split()
+        if len(words) < 2:
+            raise SpacingError("%s: expected FIRST SECOND [key=value ...], got %r" % (where, line))
+        first, second = words[0], words[1]
+        for net in (first, second):
+            if not NET_WORD.fullmatch(net):
+                raise SpacingError("%s: %r is not a net name" % (where, net))
+        keys = set()
+        for word in words[2:]:
+            found = KEY_VALUE_WORD.fullmatch(word)
+            if not found:
+                raise SpacingError("%s: %r is not a key=value word" % (where, word))
+            if found.group(1) in keys:
+                raise SpacingError("%s: key %s given twice" % (where, found.group(1)))
+            keys.add(found.group(1))
+
+        # Refuse a net paired with itself and a repeated pair
+        if first == second:
+            raise SpacingError("%s: net %s is paired with itself" % (where, first))
+        key = frozenset((first, second))
+        if key in seen:
+            raise SpacingError("%s: pair %s %s repeats line %d" % (where, first, second, seen[key]))
+        seen[key] = line_number
+        pairs.append((first, second))
+    if not pairs:
+        raise SpacingError("pair list %s has no pairs" % path)
+    return pairs
+
+
+def read_netlist_nets(path, cell_name):
+    """Return the ports and device nodes of one subckt of a SPICE netlist."""
+    text = read_text(path, "netlist")
+
+    # Join continuation lines and drop comments
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+
+    # Find the cell's subckt
+    nets = None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if nets is None:
+            if keyword == ".subckt" and len(words) >= 2 and words[1] == cell_name:
+                nets = set(word for word in words[2:] if "=" not in word)
+            continue
+        if keyword == ".ends":
+            return nets
+
+        # Take the nodes of a device line
+        nodes = [word for word in words[1:] if "=" not in word]
+        kind = keyword[0]
+        if kind == "m":
+            nets.update(nodes[:4])
+        elif kind in "crdl":
+            nets.update(nodes[:2])
+        elif kind == "q":
+            nets.update(nodes[:3])
+        elif kind == "x":
+            nets.update(nodes[:-1])
+    if nets is None:
+        raise SpacingError("netlist %s has no .subckt %s" % (path, cell_name))
+    raise SpacingError("netlist %s: .subckt %s has no .ends" % (path, cell_name))
+
+
+def read_layout(path, cell_name):
+    """Return (layout, top cell) of a GDS, the top cell flattened."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpacingError("GDS not found: %s" % path)
+
+    # Read only GDS, which KLayout would otherwise guess among its formats
+    with path.open("rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise SpacingError("%s does not start with a GDS header record" % path)
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise SpacingError("cannot read GDS %s: %s" % (path, error))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise SpacingError("GDS %s has no cell %s" % (path, cell_name))
+
+    # Flatten so that every net and label sits in the top circuit
+    cell.flatten(True)
+    return layout, cell
+
+
+# Net tracing
+
+def trace_nets(layout, cell, names):
+    """Return ({net name: {device type: [polygons]}}, {net name: net id}) for the labelled nets named."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def polygons(pair):
+        return l2n.make_polygon_layer(layout.layer(*pair))
+
+    # Derive the diffusions
+    activ = polygons(ACTIV)
+    gate_poly = polygons(GATPOLY)
+    nwell = polygons(NWELL)
+    select = polygons(PSD)
+    # Gates split the source and drain pieces apart
+    source_drain = activ - gate_poly
+    diffusions = {
+        "pmos": source_drain & nwell & select,
+        "nmos": source_drain - nwell - select,
+    }
+
+    # Well taps, where pSD and NWell disagree, are traced but not measured
+    taps = (source_drain & nwell) - select
+    taps += (source_drain - nwell) & select
+    for name, layer in list(diffusions.items()) + [("tap", taps)]:
+        l2n.register(layer, name)
+    contact = polygons(CONT)
+    metal1 = polygons(METAL1)
+    via1 = polygons(VIA1)
+    metal2 = polygons(METAL2)
+    labels = l2n.make_text_layer(layout.layer(*METAL1_TEXT), "metal1_text")
+
+    # Connect the conductors
+    for layer in (diffusions["nmos"], diffusions["pmos"], taps, gate_poly, contact, metal1, via1, metal2):
+        l2n.connect(layer)
+    for layer in (diffusions["nmos"], diffusions["pmos"], taps, gate_poly):
+        l2n.connect(layer, contact)
+    l2n.connect(contact, metal1)
+    l2n.connect(metal1, via1)
+    l2n.connect(via1, metal2)
+    l2n.connect(metal1, labels)
+    l2n.extract_netlist()
+
+    # Probe each label
+    circuit = l2n.netlist().circuit_by_name(cell.name)
+    if circuit is None:
+        raise SpacingError("extraction of %s gave no circuit" % cell.name)
+    nets_of_label = {}
+    for iterator in cell.begin_shapes_rec(layout.layer(*METAL1_TEXT)).each():
+        shape = iterator.shape()
+        if not shape.is_text():
+            continue
+        text = shape.text.transformed(iterator.trans())
+        point = db.Point(text.x, text.y)
+        nets_of_label.setdefault(text.string, []).append((point, l2n.probe_net(metal1, point)))
+
+    # Gather the diffusions of each net named
+    traced = {}
+    net_ids = {}
+    for name in names:
+        probes = nets_of_label.get(name)
+        if not probes:
+            raise SpacingError("cell %s has no Metal1 label %s on %d/%d" % ((cell.name, name) + METAL1_TEXT))
+        nets = set()
+        for point, net in probes:
+            if net is None:
+                raise SpacingError("label %s of cell %s at (%d, %d) is on no Metal1 shape"
+                                   % (name, cell.name, point.x, point.y))
+            nets.add(net.cluster_id)
+        if len(nets) > 1:
+            raise SpacingError("label %s of cell %s names %d nets that are not connected"
+                               % (name, cell.name, len(nets)))
+        net = probes[0][1]
+        net_ids[name] = net.cluster_id
+        shapes = {}
+        for device_type in DEVICE_TYPES:
+            region = l2n.shapes_of_net(net, diffusions[device_type], True).merged()
+            shapes[device_type] = list(region.each())
+        # Refuse a signal net on a tap, a device whose pSD and NWell disagree
+        if not l2n.shapes_of_net(net, taps, True).is_empty():
+            raise SpacingError("net %s of cell %s reaches a diffusion whose pSD and NWell disagree"
+                               % (name, cell.name))
+
+        # Refuse a net without diffusion
+        if not any(shapes.values()):
+            raise SpacingError("net %s of cell %s reaches no nmos or pmos diffusion" % (name, cell.name))
+        traced[name] = shapes
+    return traced, net_ids
+
+
+# Distance
+
+def segment_point_squared(a, b, p):
+    """Return the squared distance from point p to segment ab as a fraction."""
+    dx, dy = b.x - a.x, b.y - a.y
+    px, py = p.x - a.x, p.y - a.y
+    length = dx * dx + dy * dy
+    dot = px * dx + py * dy
+    if length == 0 or dot <= 0:
+        return Fraction(px * px + py * py)
+    if dot >= length:
+        qx, qy = p.x - b.x, p.y - b.y
+        return Fraction(qx * qx + qy * qy)
+    cross = px * dy - py * dx
+    return Fraction(cross * cross, length)
+
+
+def orientation(a, b, c):
+    value = (b.x - a.x) * (c.y - a.y) - (b.y - a.y) * (c.x - a.x)
+    return (value > 0) - (value < 0)
+
+
+def segments_cross(a, b, c, d):
+    """Tell whether two closed segments share a point."""
+    o1, o2 = orientation(a, b, c), orientation(a, b, d)
+    o3, o4 = orientation(c, d, a), orientation(c, d, b)
+    if o1 != o2 and o3 != o4:
+        return True
+
+    def on(p, q, r):
+        return min(p.x, q.x) <= r.x <= max(p.x, q.x) and min(p.y, q.y) <= r.y <= max(p.y, q.y)
+
+    return ((o1 == 0 and on(a, b, c)) or (o2 == 0 and on(a, b, d))
+            or (o3 == 0 and on(c, d, a)) or (o4 == 0 and on(c, d, b)))
+
+
+def polygon_squared(first, second):
+    """Return the exact squared distance between two polygons in database units."""
+    # Overlap or containment is distance zero
+    if first.inside(next(second.each_point_hull())) or second.inside(next(first.each_point_hull())):
+        return Fraction(0)
+    first_edges = [(edge.p1, edge.p2) for edge in first.each_edge()]
+    second_edges = [(edge.p1, edge.p2) for edge in second.each_edge()]
+    best = None
+    for a, b in first_edges:
+        for c, d in second_edges:
+            if segments_cross(a, b, c, d):
+                return Fraction(0)
+            for value in (segment_point_squared(a, b, c), segment_point_squared(a, b, d),
+                          segment_point_squared(c, d, a), segment_point_squared(c, d, b)):
+                if best is None or value < best:
+                    best = value
+    return best
+
+
+def least_distance(first_polygons, second_polygons):
+    """Return the least distance in whole database units, rounded down, or None without shapes."""
+    best = None
+    for first in first_polygons:
+        for second in second_polygons:
+            value = polygon_squared(first, second)
+            if best is None or value < best:
+                best = value
+    if best is None:
+        return None
+
+    # The floor of the root of a fraction is the integer root of its floor
+    return math.isqrt(best.numerator // best.denominator)
+
+
+def measure_pair(shapes, first, second, dbu):
+    """Return {"same": (um, types), "opposite": (um, types)}, None where one side has no shapes."""
+    candidates = {"same": [], "opposite": []}
+    for first_type in DEVICE_TYPES:
+        for second_type in DEVICE_TYPES:
+            units = least_distance(shapes[first][first_type], shapes[second][second_type])
+            if units is None:
+                continue
+            if first_type == second_type:
+                candidates["same"].append((units * dbu, first_type))
+            else:
+                candidates["opposite"].append((units * dbu, "%s-%s" % (first_type, second_type)))
+    return {kind: min(values) if values else None for kind, values in candidates.items()}
+
+
+# Report
+
+def um_text(um):
+    """Print an exact length in um with at least three decimals and no rounding."""
+    digits = 3
+    while (um * 10 ** digits).denominator != 1 and digits < 9:
+        digits += 1
+    return "%.*f" % (digits, um)
+
+
+def cells_of(distance, missing="none"):
+    if distance is None:
+        return (missing, missing)
+    return (um_text(distance[0]), distance[1])
+
+
+def fill(pattern, cell_name):
+    """Put a cell's name into a path pattern."""
+    try:
+        return pattern.format(cell=cell_name)
+    except (KeyError, IndexError, ValueError) as error:
+        raise SpacingError("path pattern %r takes only {cell}: %s" % (pattern, error))
+
+
+def main(arguments):
+    parser = ArgumentParser(prog=SCRIPT, description=__doc__.strip().splitlines()[0])
+    parser.add_argument("cells", nargs="+", metavar="CELL", help="cell names")
+    parser.add_argument("--gds", default="build/gds/{cell}.gds", help="GDS path pattern")
+    parser.add_argument("--pairs", default="benches/seu/pairs/{cell}.txt", help="pair list path pattern")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="extracted SPICE netlist")
+    parser.add_argument("--report", help="report file to write")
+    options = parser.parse_args(arguments)
+    report = options.report
+    if report is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        report = os.path.join(folder, "spacing.txt") if folder else "build/seu/spacing.txt"
+
+    rows = []
+    least = {"same": None, "opposite": None}
+    try:
+        if not options.netlist:
+            raise SpacingError("no netlist: give --netlist or set SIGNOFF_NETLIST")
+        for cell_name in options.cells:
+            gds = fill(options.gds, cell_name)
+            pair_path = fill(options.pairs, cell_name)
+            print("%s: cell %s, GDS %s, pairs %s" % (SCRIPT, cell_name, gds, pair_path))
+
+            # Read the pairs and check them against the netlist
+            pairs = read_pairs(pair_path)
+            netlist_nets = read_netlist_nets(options.netlist, cell_name)
+            for pair in pairs:
+                for net in pair:
+                    if net not in netlist_nets:
+                        raise SpacingError("net %s of pair %s %s is not a net of .subckt %s in %s"
+                                           % ((net,) + pair + (cell_name, options.netlist)))
+            print("%s: %d pairs, all nets found in %s" % (SCRIPT, len(pairs), options.netlist))
+
+            # Trace the labelled nets
+            layout, cell = read_layout(gds, cell_name)
+            dbu = Fraction(str(layout.dbu))
+            names = sorted(set(net for pair in pairs for net in pair))
+            shapes, net_ids = trace_nets(layout, cell, names)
+            for name in names:
+                print("%s: net %s has %d nmos and %d pmos diffusions"
+                      % (SCRIPT, name, len(shapes[name]["nmos"]), len(shapes[name]["pmos"])))
+
+            # Measure each pair
+            for first, second in pairs:
+                if net_ids[first] == net_ids[second]:
+                    raise SpacingError("labels %s and %s of cell %s are on one net" % (first, second, cell_name))
+                distances = measure_pair(shapes, first, second, dbu)
+                for kind, value in distances.items():
+                    if value is not None and (least[kind] is None or value[0] < least[kind]):
+                        least[kind] = value[0]
+                rows.append((cell_name, first, second, distances))
+                print("%s: pair %s %s same-type %s um (%s), opposite-type %s um (%s)"
+                      % ((SCRIPT, first, second) + cells_of(distances["same"]) + cells_of(distances["opposite"])))
+
+        # Refuse a figure with nothing under it
+        for kind, words in (("same", "same-type"), ("opposite", "opposite-type")):
+            if least[kind] is None:
+                raise SpacingError("no pair has %s diffusions to measure" % words)
+    except SpacingError as error:
+        print("%s: error: %s" % (SCRIPT, error), file=sys.stderr)
+        return 2
+
+    # Write the table
+    row_format = "%-20s %-16s %-16s %11s %-9s %11s %-9s"
+    lines = ["Sensitive-pair spacing", "Generated by %s." % SCRIPT, "",
+             row_format % ("cell", "first", "second", "same_um", "type", "opposite_um", "types")]
+    for cell_name, first, second, distances in rows:
+        lines.append(row_format % ((cell_name, first, second) + cells_of(distances["same"], "-")
+                                   + cells_of(distances["opposite"], "-")))
+    figures = ["least_pair_distance_um = %s" % um_text(least["same"]),
+               "least_opposite_pair_distance_um = %s" % um_text(least["opposite"])]
+    lines += ["", "Distances are edge to edge in um, rounded down to the database unit.",
+              "GDS %s, pairs %s, netlist %s" % (options.gds, options.pairs, options.netlist), ""] + figures
+    try:
+        Path(report).parent.mkdir(parents=True, exist_ok=True)
+        Path(report).write_text("\n".join(lines) + "\n")
+    except OSError as error:
+        print("%s: error: cannot write %s: %s" % (SCRIPT, report, error), file=sys.stderr)
+        return 2
+    print("%s: wrote %s" % (SCRIPT, report))
+    print("\n".join(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
