@@ -80,16 +80,39 @@ def write_netlist(path, nets, name=CELL):
     return path
 
 
-def run(tmp_path, gds, pairs, nets=("a", "b", "c", "d"), netlist=CELL):
-    """Run the script on trial inputs; netlist names the netlist's subckt, None leaves it out."""
+def write_schematic(path, types):
+    """Write a CDL schematic; types are {net: letters}, n for an nmos and p for a pmos drain."""
+    lines = [".SUBCKT %s %s VDD VSS" % (CELL, " ".join(types)), "*.PININFO VDD:B VSS:B"]
+    for net, letters in types.items():
+        for letter in letters:
+            supply = "VSS" if letter == "n" else "VDD"
+            lines.append("M%s_%s %s g %s %s sg13_lv_%smos m=1 w=0.50u l=0.13u ng=1"
+                         % (letter.upper(), net, net, supply, supply, letter))
+    path.write_text("\n".join(lines + [".ENDS"]) + "\n")
+    return path
+
+
+def run(tmp_path, gds, pairs, nets=("a", "b", "c", "d"), netlist=CELL, schematic=None):
+    """Run the script on trial inputs.
+
+    netlist names the netlist's subckt, None leaves it out. schematic is {net: letters}, a CDL
+    text, or "missing"; by default nets a to d have both types.
+    """
     pair_path = tmp_path / "pairs.txt"
     pair_path.write_text(pairs)
     netlist_path = tmp_path / "cell.spice"
     if netlist:
         write_netlist(netlist_path, nets, netlist)
+    schematic_path = tmp_path / "cell.cdl"
+    if schematic is None:
+        write_schematic(schematic_path, {net: "np" for net in "abcd"})
+    elif isinstance(schematic, dict):
+        write_schematic(schematic_path, schematic)
+    elif schematic != "missing":
+        schematic_path.write_text(schematic)
     report = tmp_path / "spacing.txt"
     command = [sys.executable, str(SCRIPT), CELL, "--gds", str(gds), "--pairs", str(pair_path),
-               "--netlist", str(netlist_path), "--report", str(report)]
+               "--schematic", str(schematic_path), "--netlist", str(netlist_path), "--report", str(report)]
     print("running %s" % " ".join(command))
     result = subprocess.run(command, capture_output=True, text=True, cwd=tmp_path)
     print(result.stdout + result.stderr)
@@ -105,12 +128,17 @@ def figures(result):
     return found
 
 
+def report_rows(tmp_path):
+    return [line.split(None, 5) for line in (tmp_path / "spacing.txt").read_text().splitlines()
+            if line.startswith(CELL)]
+
+
 # Measurement
 
 @pytest.mark.parametrize("gap", [4990, 5010])
 def test_same_type_distance_near_five(tmp_path, gap):
     gds = write_cell(tmp_path / "cell.gds", {"a": column(0), "b": column(SIDE + gap)})
-    result = run(tmp_path, gds, "# trial pair\na b charge_fc=45.0 cases=tt:1:high,ss:0:low\n")
+    result = run(tmp_path, gds, "# trial pair\na b types=nn,pn charge_fc=45.0 cases=tt:1:high,ss:0:low\n")
     assert result.returncode == 0
     assert figures(result)["least_pair_distance_um"] == pytest.approx(gap / 1000, abs=0.005)
     diagonal = ((gap / 1000) ** 2 + ((PMOS_ROW - SIDE) / 1000) ** 2) ** 0.5
@@ -119,35 +147,50 @@ def test_same_type_distance_near_five(tmp_path, gap):
 
 def test_diagonal_distance(tmp_path):
     gds = write_cell(tmp_path / "cell.gds", {"a": column(0), "b": column(SIDE + 3000, SIDE + 3000)})
-    result = run(tmp_path, gds, "a b\n")
+    result = run(tmp_path, gds, "a b types=nn,pn\n")
     assert result.returncode == 0
     assert figures(result)["least_pair_distance_um"] == math.isqrt(2 * 3000 ** 2) / 1000
     opposite = math.isqrt(3000 ** 2 + (PMOS_ROW - SIDE - 3000 - SIDE) ** 2) / 1000
     assert figures(result)["least_opposite_pair_distance_um"] == opposite
 
 
-def test_opposite_type_reported_as_opposite(tmp_path):
-    nets = {"a": column(0), "b": [("pmos", SIDE + 3000, 0)]}
-    gds = write_cell(tmp_path / "cell.gds", nets)
-    result = run(tmp_path, gds, "a b\n")
+@pytest.mark.parametrize("types, rise", [("nn,pn", PMOS_ROW - 5000 - SIDE),
+                                         ("pp,np", PMOS_ROW + 5000 - SIDE)])
+def test_strike_types_pick_diffusions(tmp_path, types, rise):
+    # b stands 5 um higher, so pn and np differ
+    gds = write_cell(tmp_path / "cell.gds", {"a": column(0), "b": column(SIDE + 3000, 5000)})
+    result = run(tmp_path, gds, "a b types=%s\n" % types)
     assert result.returncode == 0
-    assert figures(result)["least_opposite_pair_distance_um"] == pytest.approx(3.0, abs=0.005)
-
-    # The same-type figure is the far pmos pair
-    same = ((3000 / 1000) ** 2 + ((PMOS_ROW - SIDE) / 1000) ** 2) ** 0.5
-    assert figures(result)["least_pair_distance_um"] == pytest.approx(same, abs=0.005)
-    row = [line for line in (tmp_path / "spacing.txt").read_text().splitlines() if line.startswith(CELL)]
-    assert row[0].split()[-4:] == ["%.3f" % (math.isqrt(3000 ** 2 + (PMOS_ROW - SIDE) ** 2) / 1000),
-                                   "pmos", "3.000", "nmos-pmos"]
+    assert figures(result)["least_pair_distance_um"] == 5.0
+    opposite = math.isqrt(3000 ** 2 + rise ** 2) / 1000
+    assert figures(result)["least_opposite_pair_distance_um"] == opposite
+    same, cross = types.split(",")
+    assert report_rows(tmp_path) == [[CELL, "a", "b", same, "same", "5.000"],
+                                     [CELL, "a", "b", cross, "opposite", "%.3f" % opposite]]
 
 
-@pytest.mark.parametrize("order", ["a b\nc d\n", "c d\na b\n"])
+@pytest.mark.parametrize("order", ["a b types=nn,pn\nc d types=pn,nn\n",
+                                   "c d types=nn,pn\na b types=pn,nn\n"])
 def test_least_over_two_pairs(tmp_path, order):
     nets = {"a": column(0), "b": column(SIDE + 6000), "c": column(40000), "d": column(40000 + SIDE + 5500)}
     gds = write_cell(tmp_path / "cell.gds", nets)
     result = run(tmp_path, gds, order)
     assert result.returncode == 0
-    assert figures(result)["least_pair_distance_um"] == pytest.approx(5.5, abs=0.005)
+    assert figures(result)["least_pair_distance_um"] == 5.5
+    opposite = math.isqrt(5500 ** 2 + (PMOS_ROW - SIDE) ** 2) / 1000
+    assert figures(result)["least_opposite_pair_distance_um"] == opposite
+
+
+@pytest.mark.parametrize("order", ["a c types=pp\na b types=nn,pn\n", "a b types=nn,pn\na c types=pp\n"])
+def test_unreachable_type_is_skipped(tmp_path, order):
+    # c is an unlabelled stack node with only an nmos diffusion
+    nets = {"a": column(0), "b": column(SIDE + 6000), "c": [("nmos", -SIDE - 2000, 0)]}
+    gds = write_cell(tmp_path / "cell.gds", nets, labels=("a", "b"))
+    result = run(tmp_path, gds, order, schematic={"a": "np", "b": "np", "c": "n"})
+    assert result.returncode == 0
+    assert figures(result)["least_pair_distance_um"] == 6.0
+    assert figures(result)["least_opposite_pair_distance_um"] == math.isqrt(6000 ** 2 + 19000 ** 2) / 1000
+    assert [CELL, "a", "c", "pp", "same", "unreachable: c has no pmos diffusion"] in report_rows(tmp_path)
 
 
 def test_gates_split_diffusion(tmp_path):
@@ -155,7 +198,7 @@ def test_gates_split_diffusion(tmp_path):
     extra = [(ACTIV, db.Box(2000, 0, 7000, SIDE)), (GATPOLY, db.Box(3000, -200, 3130, SIDE + 200)),
              (GATPOLY, db.Box(6000, -200, 6130, SIDE + 200))]
     gds = write_cell(tmp_path / "cell.gds", {"a": column(0), "b": column(7000)}, extra=extra)
-    result = run(tmp_path, gds, "a b\n")
+    result = run(tmp_path, gds, "a b types=nn,np\n")
     assert result.returncode == 0
     assert figures(result)["least_pair_distance_um"] == pytest.approx(5.13, abs=0.0005)
 
@@ -163,7 +206,7 @@ def test_gates_split_diffusion(tmp_path):
 # Bad input
 
 def test_missing_gds_fails(tmp_path):
-    result = run(tmp_path, tmp_path / "missing.gds", "a b\n")
+    result = run(tmp_path, tmp_path / "missing.gds", "a b types=nn,np\n")
     assert result.returncode != 0
     assert "GDS not found" in result.stderr
 
@@ -172,17 +215,21 @@ def test_missing_gds_fails(tmp_path):
 def test_garbled_gds_fails(tmp_path, header):
     gds = tmp_path / "cell.gds"
     gds.write_bytes(header + random.Random(7).randbytes(4096))
-    result = run(tmp_path, gds, "a b\n")
+    result = run(tmp_path, gds, "a b types=nn,np\n")
     assert result.returncode != 0
     assert not figures(result)
 
 
 @pytest.mark.parametrize("pairs, message", [
     ("# no pairs\n", "has no pairs"),
-    ("a b\nc\n", "pairs.txt:2"),
-    ("a b charge_fc\n", "pairs.txt:1"),
-    ("a a\n", "paired with itself"),
-    ("a b\nb a\n", "repeats line 1"),
+    ("a b types=nn\nc\n", "pairs.txt:2"),
+    ("a b types=nn charge_fc\n", "pairs.txt:1"),
+    ("a a types=nn\n", "paired with itself"),
+    ("a b types=nn\nb a types=pp\n", "repeats line 1"),
+    ("a b charge_fc=31.3 cases=tt:0:high\n", "pairs.txt:1: no types="),
+    ("a b types=nn,nx\n", "pairs.txt:1: strike type 'nx'"),
+    ("a b types=nnp\n", "pairs.txt:1: strike type 'nnp'"),
+    ("a b types=pn,pn\n", "pairs.txt:1: strike type pn given twice"),
 ])
 def test_bad_pair_list_fails(tmp_path, pairs, message):
     gds = write_cell(tmp_path / "cell.gds", {"a": column(0), "b": column(SIDE + 6000)})
@@ -194,21 +241,61 @@ def test_bad_pair_list_fails(tmp_path, pairs, message):
 def test_unlabelled_net_fails(tmp_path):
     nets = {"a": column(0), "b": column(SIDE + 6000), "c": column(20000)}
     gds = write_cell(tmp_path / "cell.gds", nets, labels=("a", "b"))
-    result = run(tmp_path, gds, "a b\na c\n")
+    result = run(tmp_path, gds, "a b types=nn,np\na c types=nn\n")
     assert result.returncode != 0
     assert "label c" in result.stderr
 
 
 def test_net_missing_from_netlist_fails(tmp_path):
     gds = write_cell(tmp_path / "cell.gds", {"a": column(0), "b": column(SIDE + 6000)})
-    result = run(tmp_path, gds, "a b\n", nets=("a",))
+    result = run(tmp_path, gds, "a b types=nn,np\n", nets=("a",))
     assert result.returncode != 0
     assert "net b" in result.stderr
 
 
+def test_missing_schematic_fails(tmp_path):
+    gds = write_cell(tmp_path / "cell.gds", {"a": column(0), "b": column(SIDE + 6000)})
+    result = run(tmp_path, gds, "a b types=nn,np\n", schematic="missing")
+    assert result.returncode != 0
+    assert "schematic not found" in result.stderr
+
+
+@pytest.mark.parametrize("schematic, message", [
+    (".SUBCKT trial_cell a b\nMN_a a g VSS VSS sg13_lv_nmos w=1u\n", "has no .ends"),
+    (".SUBCKT other_cell a b\n.ENDS\n", "has no .subckt trial_cell"),
+    (".SUBCKT trial_cell a b\nMN_a a g VSS sg13_lv_nmos w=1u\n.ENDS\n", "expected NAME DRAIN GATE"),
+    (".SUBCKT trial_cell a b\nMN_a a g VSS VSS nokit_nmos w=1u\n.ENDS\n", "expected NAME DRAIN GATE"),
+    (".SUBCKT trial_cell a b\nX0 a b inverter\n.ENDS\n", "is not a transistor"),
+    (random.Random(7).randbytes(4096).decode("latin-1"), "has no .subckt trial_cell"),
+])
+def test_garbled_schematic_fails(tmp_path, schematic, message):
+    gds = write_cell(tmp_path / "cell.gds", {"a": column(0), "b": column(SIDE + 6000)})
+    result = run(tmp_path, gds, "a b types=nn,np\n", schematic=schematic)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_net_missing_from_schematic_fails(tmp_path):
+    gds = write_cell(tmp_path / "cell.gds", {"a": column(0), "b": column(SIDE + 6000)})
+    result = run(tmp_path, gds, "a b types=nn,np\n", schematic={"a": "np"})
+    assert result.returncode != 0
+    assert "net b of pair a b is not a net of .subckt trial_cell in" in result.stderr
+
+
+@pytest.mark.parametrize("drawn, letters, message", [
+    (column(SIDE + 6000), "n", "net b of cell trial_cell has nmos diffusion in"),
+    ([("nmos", SIDE + 6000, 0)], "np", "net b of cell trial_cell has nmos and pmos diffusion in"),
+])
+def test_schematic_disagreement_fails(tmp_path, drawn, letters, message):
+    gds = write_cell(tmp_path / "cell.gds", {"a": column(0), "b": drawn})
+    result = run(tmp_path, gds, "a b types=nn,pn\n", schematic={"a": "np", "b": letters})
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
 def test_missing_netlist_fails(tmp_path):
     gds = write_cell(tmp_path / "cell.gds", {"a": column(0), "b": column(SIDE + 6000)})
-    result = run(tmp_path, gds, "a b\n", netlist=None)
+    result = run(tmp_path, gds, "a b types=nn,np\n", netlist=None)
     assert result.returncode != 0
     assert "netlist not found" in result.stderr
 
@@ -216,28 +303,29 @@ def test_missing_netlist_fails(tmp_path):
 def test_net_without_diffusion_fails(tmp_path):
     extra = [(METAL1, db.Box(20000, 0, 20400, 400)), (METAL1_TEXT, db.Text("c", db.Trans(20200, 200)))]
     gds = write_cell(tmp_path / "cell.gds", {"a": column(0), "b": column(SIDE + 6000)}, extra=extra)
-    result = run(tmp_path, gds, "a b\na c\n")
+    result = run(tmp_path, gds, "a b types=nn,np\na c types=nn\n")
     assert result.returncode != 0
-    assert "net c of cell trial_cell reaches no nmos or pmos diffusion" in result.stderr
+    assert "net c of cell trial_cell has nmos and pmos diffusion in" in result.stderr
+    assert "but no diffusion in" in result.stderr
 
 
 def test_pmos_without_select_fails(tmp_path):
     nets = {"a": column(0), "b": [("nmos", SIDE + 6000, 0), ("pmos without select", SIDE + 6000, PMOS_ROW)]}
     gds = write_cell(tmp_path / "cell.gds", nets)
-    result = run(tmp_path, gds, "a b\n")
+    result = run(tmp_path, gds, "a b types=nn,np\n")
     assert result.returncode != 0
     assert "net b of cell trial_cell reaches a diffusion whose pSD and NWell disagree" in result.stderr
 
 
 def test_netlist_without_cell_fails(tmp_path):
     gds = write_cell(tmp_path / "cell.gds", {"a": column(0), "b": column(SIDE + 6000)})
-    result = run(tmp_path, gds, "a b\n", netlist="other_cell")
+    result = run(tmp_path, gds, "a b types=nn,np\n", netlist="other_cell")
     assert result.returncode != 0
     assert "has no .subckt trial_cell" in result.stderr
 
 
 def test_gds_without_cell_fails(tmp_path):
     gds = write_cell(tmp_path / "cell.gds", {"a": column(0), "b": column(SIDE + 6000)}, name="other_cell")
-    result = run(tmp_path, gds, "a b\n")
+    result = run(tmp_path, gds, "a b types=nn,np\n")
     assert result.returncode != 0
     assert "has no cell trial_cell" in result.stderr

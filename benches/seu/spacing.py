@@ -2,17 +2,27 @@
 
 """Measure the least distance between the diffusions of the two nets of each sensitive pair.
 
-usage: spacing.py CELL [CELL ...] [--gds PATTERN] [--pairs PATTERN] [--netlist PATH] [--report PATH]
+usage: spacing.py CELL [CELL ...] [--gds PATTERN] [--pairs PATTERN] [--schematic PATTERN]
+                  [--netlist PATH] [--report PATH]
 
-A pair file holds one pair a line, FIRST SECOND followed by any key=value words, which are
-not read. Lines starting with # are comments. Both nets must be nets of the cell's subckt in the
-extracted netlist and carry a Metal1 text label (8/25) in the GDS.
+A pair file holds one pair a line, FIRST SECOND types=T[,T...] followed by any other key=value
+words, which are not read. Lines starting with # are comments. Each T has one letter for each net
+in line order, n where that net was struck 1 to 0 and p where it was struck 0 to 1. A 1-to-0
+strike is collected by the net's nmos diffusion and a 0-to-1 strike by its pmos diffusion.
 
-Nets are traced by KLayout's netlist extraction from the labels. A pair's same-type distance is
-the least over its nmos-nmos and pmos-pmos diffusions, its opposite-type distance the least over
-its nmos-pmos diffusions. Distances are edge to edge in um, rounded down to the database unit so
-that a figure never overstates a spacing. The script prints least_pair_distance_um and
-least_opposite_pair_distance_um, each the least over all pairs of all cells given.
+For each T of a pair the script measures the distance between the first net's diffusions of
+type T[0] and the second net's diffusions of type T[1]. Types nn and pp feed
+least_pair_distance_um, types np and pn feed least_opposite_pair_distance_um, each the least
+over all pairs of all cells given. Distances are edge to edge in um, rounded down to the
+database unit so that a figure never overstates a spacing.
+
+The schematic is the cell's CDL subckt, which must hold only sg13_lv_nmos and sg13_lv_pmos
+transistors. A net has a diffusion of a transistor's type where it is the drain or source of one.
+A net with no diffusion of the needed type cannot collect that strike. Such a T is reported
+as unreachable and left out of the figures, and a net that is unreachable in every T needs no
+label. A net that is measured must be a net of the cell's subckt in the extracted netlist and
+carry a Metal1 text label (8/25) in the GDS, and its traced diffusion types must match the
+schematic.
 Exit codes: 0 measured, 2 missing or garbled input.
 """
 
@@ -41,12 +51,17 @@ NWELL = (31, 0)
 
 DEVICE_TYPES = ("nmos", "pmos")
 
+# Strike letters of a pair's types, and schematic models
+TYPE_OF_LETTER = {"n": "nmos", "p": "pmos"}
+TYPE_OF_MODEL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
 # First record of a GDS stream, HEADER of length 6
 GDS_HEADER = bytes([0x00, 0x06, 0x00, 0x02])
 
 # Pair file words
 NET_WORD = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.$/<>\[\]]*")
 KEY_VALUE_WORD = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([^=\s]+)")
+STRIKE_TYPES = re.compile(r"[np]{2}")
 
 
 class SpacingError(Exception):
@@ -74,7 +89,7 @@ def read_text(path, what):
 
 
 def read_pairs(path):
-    """Return [(first, second)] from a pair file, refusing any line of another shape."""
+    """Return [(first, second, [T, ...])] from a pair file, refusing any line of another shape."""
     text = read_text(path, "pair list")
     pairs = []
     seen = {}
@@ -86,19 +101,30 @@ def read_pairs(path):
         # Split the nets from the options
         words = line.split()
         if len(words) < 2:
-            raise SpacingError("%s: expected FIRST SECOND [key=value ...], got %r" % (where, line))
+            raise SpacingError("%s: expected FIRST SECOND types=T[,T...] [key=value ...], got %r"
+                               % (where, line))
         first, second = words[0], words[1]
         for net in (first, second):
             if not NET_WORD.fullmatch(net):
                 raise SpacingError("%s: %r is not a net name" % (where, net))
-        keys = set()
+        options = {}
         for word in words[2:]:
             found = KEY_VALUE_WORD.fullmatch(word)
             if not found:
                 raise SpacingError("%s: %r is not a key=value word" % (where, word))
-            if found.group(1) in keys:
+            if found.group(1) in options:
                 raise SpacingError("%s: key %s given twice" % (where, found.group(1)))
-            keys.add(found.group(1))
+            options[found.group(1)] = found.group(2)
+
+        # Read the strike types
+        if "types" not in options:
+            raise SpacingError("%s: no types= word" % where)
+        types = options["types"].split(",")
+        for strike in types:
+            if not STRIKE_TYPES.fullmatch(strike):
+                raise SpacingError("%s: strike type %r is not two letters n or p" % (where, strike))
+            if types.count(strike) > 1:
+                raise SpacingError("%s: strike type %s given twice" % (where, strike))
 
         # Refuse a net paired with itself and a repeated pair
         if first == second:
@@ -107,17 +133,14 @@ def read_pairs(path):
         if key in seen:
             raise SpacingError("%s: pair %s %s repeats line %d" % (where, first, second, seen[key]))
         seen[key] = line_number
-        pairs.append((first, second))
+        pairs.append((first, second, types))
     if not pairs:
         raise SpacingError("pair list %s has no pairs" % path)
     return pairs
 
 
-def read_netlist_nets(path, cell_name):
-    """Return the ports and device nodes of one subckt of a SPICE netlist."""
-    text = read_text(path, "netlist")
-
-    # Join continuation lines and drop comments
+def spice_lines(text):
+    """Return the lines of a SPICE text with continuations joined and comments dropped."""
     lines = []
     for line in text.splitlines():
         stripped = line.strip()
@@ -127,10 +150,50 @@ def read_netlist_nets(path, cell_name):
             lines[-1] += " " + stripped[1:]
         else:
             lines.append(stripped)
+    return lines
+
+
+def read_schematic(path, cell_name):
+    """Return {net: set of diffusion types} of one subckt of a CDL schematic, every net present."""
+    text = read_text(path, "schematic")
+
+    # Find the cell's subckt
+    types = None
+    for line in spice_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if types is None:
+            if keyword == ".subckt" and len(words) >= 2 and words[1] == cell_name:
+                types = {word: set() for word in words[2:] if "=" not in word}
+            continue
+        if keyword == ".ends":
+            return types
+
+        # Give the drain and source of each transistor its type
+        nodes = [word for word in words[1:] if "=" not in word]
+        if keyword[0] != "m":
+            raise SpacingError("schematic %s: .subckt %s line %r is not a transistor"
+                               % (path, cell_name, line))
+        if len(nodes) != 5 or nodes[4] not in TYPE_OF_MODEL:
+            raise SpacingError("schematic %s: expected NAME DRAIN GATE SOURCE BULK %s, got %r"
+                               % (path, " or ".join(sorted(TYPE_OF_MODEL)), line))
+        drain, gate, source, bulk, model = nodes
+        for net in (gate, bulk):
+            types.setdefault(net, set())
+        for net in (drain, source):
+            types.setdefault(net, set()).add(TYPE_OF_MODEL[model])
+    if types is None:
+        raise SpacingError("schematic %s has no .subckt %s" % (path, cell_name))
+    raise SpacingError("schematic %s: .subckt %s has no .ends" % (path, cell_name))
+
+
+def read_netlist_nets(path, cell_name):
+    """Return the ports and device nodes of one subckt of a SPICE netlist."""
+    text = read_text(path, "netlist")
 
     # Find the cell's subckt
     nets = None
-    for line in lines:
+    for line in spice_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if nets is None:
@@ -262,10 +325,6 @@ def trace_nets(layout, cell, names):
         if not l2n.shapes_of_net(net, taps, True).is_empty():
             raise SpacingError("net %s of cell %s reaches a diffusion whose pSD and NWell disagree"
                                % (name, cell.name))
-
-        # Refuse a net without diffusion
-        if not any(shapes.values()):
-            raise SpacingError("net %s of cell %s reaches no nmos or pmos diffusion" % (name, cell.name))
         traced[name] = shapes
     return traced, net_ids
 
@@ -340,19 +399,18 @@ def least_distance(first_polygons, second_polygons):
     return math.isqrt(best.numerator // best.denominator)
 
 
-def measure_pair(shapes, first, second, dbu):
-    """Return {"same": (um, types), "opposite": (um, types)}, None where one side has no shapes."""
-    candidates = {"same": [], "opposite": []}
-    for first_type in DEVICE_TYPES:
-        for second_type in DEVICE_TYPES:
-            units = least_distance(shapes[first][first_type], shapes[second][second_type])
-            if units is None:
-                continue
-            if first_type == second_type:
-                candidates["same"].append((units * dbu, first_type))
-            else:
-                candidates["opposite"].append((units * dbu, "%s-%s" % (first_type, second_type)))
-    return {kind: min(values) if values else None for kind, values in candidates.items()}
+def type_text(types):
+    """Name a set of diffusion types in words."""
+    return " and ".join(sorted(types)) or "no"
+
+
+def unreachable_text(schematic, first, second, strike):
+    """Return why a strike type of a pair cannot be collected, or None when it can."""
+    reasons = []
+    for net, letter in zip((first, second), strike):
+        if TYPE_OF_LETTER[letter] not in schematic[net]:
+            reasons.append("%s has no %s diffusion" % (net, TYPE_OF_LETTER[letter]))
+    return "unreachable: " + ", ".join(reasons) if reasons else None
 
 
 # Report
@@ -363,12 +421,6 @@ def um_text(um):
     while (um * 10 ** digits).denominator != 1 and digits < 9:
         digits += 1
     return "%.*f" % (digits, um)
-
-
-def cells_of(distance, missing="none"):
-    if distance is None:
-        return (missing, missing)
-    return (um_text(distance[0]), distance[1])
 
 
 def fill(pattern, cell_name):
@@ -384,6 +436,7 @@ def main(arguments):
     parser.add_argument("cells", nargs="+", metavar="CELL", help="cell names")
     parser.add_argument("--gds", default="build/gds/{cell}.gds", help="GDS path pattern")
     parser.add_argument("--pairs", default="benches/seu/pairs/{cell}.txt", help="pair list path pattern")
+    parser.add_argument("--schematic", default="cells/{cell}/{cell}.cdl", help="CDL schematic path pattern")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="extracted SPICE netlist")
     parser.add_argument("--report", help="report file to write")
     options = parser.parse_args(arguments)
@@ -400,58 +453,91 @@ def main(arguments):
         for cell_name in options.cells:
             gds = fill(options.gds, cell_name)
             pair_path = fill(options.pairs, cell_name)
-            print("%s: cell %s, GDS %s, pairs %s" % (SCRIPT, cell_name, gds, pair_path))
+            schematic_path = fill(options.schematic, cell_name)
+            print("%s: cell %s, GDS %s, pairs %s, schematic %s"
+                  % (SCRIPT, cell_name, gds, pair_path, schematic_path))
 
-            # Read the pairs and check them against the netlist
+            # Read the pairs and check them against the schematic
             pairs = read_pairs(pair_path)
-            netlist_nets = read_netlist_nets(options.netlist, cell_name)
-            for pair in pairs:
-                for net in pair:
-                    if net not in netlist_nets:
+            schematic = read_schematic(schematic_path, cell_name)
+            for first, second, _ in pairs:
+                for net in (first, second):
+                    if net not in schematic:
                         raise SpacingError("net %s of pair %s %s is not a net of .subckt %s in %s"
-                                           % ((net,) + pair + (cell_name, options.netlist)))
-            print("%s: %d pairs, all nets found in %s" % (SCRIPT, len(pairs), options.netlist))
+                                           % (net, first, second, cell_name, schematic_path))
+            print("%s: %d pairs, all nets found in %s" % (SCRIPT, len(pairs), schematic_path))
 
-            # Trace the labelled nets
+            # Sort the strike types into measured and unreachable
+            cases = []
+            measured = set()
+            for first, second, types in pairs:
+                for strike in types:
+                    reason = unreachable_text(schematic, first, second, strike)
+                    cases.append((first, second, strike, reason))
+                    if reason is None:
+                        measured.update((first, second))
+                    else:
+                        print("%s: pair %s %s type %s %s" % (SCRIPT, first, second, strike, reason))
+
+            # Check the measured nets against the extracted netlist
+            names = sorted(measured)
+            netlist_nets = read_netlist_nets(options.netlist, cell_name)
+            for name in names:
+                if name not in netlist_nets:
+                    raise SpacingError("net %s is not a net of .subckt %s in %s"
+                                       % (name, cell_name, options.netlist))
+            print("%s: %d measured nets, all found in %s" % (SCRIPT, len(names), options.netlist))
+
+            # Trace the measured nets and check their types against the schematic
             layout, cell = read_layout(gds, cell_name)
             dbu = Fraction(str(layout.dbu))
-            names = sorted(set(net for pair in pairs for net in pair))
-            shapes, net_ids = trace_nets(layout, cell, names)
+            shapes, net_ids = trace_nets(layout, cell, names) if names else ({}, {})
             for name in names:
                 print("%s: net %s has %d nmos and %d pmos diffusions"
                       % (SCRIPT, name, len(shapes[name]["nmos"]), len(shapes[name]["pmos"])))
+                traced_types = set(kind for kind in DEVICE_TYPES if shapes[name][kind])
+                if traced_types != schematic[name]:
+                    raise SpacingError("net %s of cell %s has %s diffusion in %s but %s diffusion in %s"
+                                       % (name, cell_name, type_text(schematic[name]), schematic_path,
+                                          type_text(traced_types), gds))
 
-            # Measure each pair
-            for first, second in pairs:
+            # Measure each reachable strike type
+            for first, second, strike, reason in cases:
+                kind = "same" if strike[0] == strike[1] else "opposite"
+                if reason is not None:
+                    rows.append((cell_name, first, second, strike, kind, reason))
+                    continue
                 if net_ids[first] == net_ids[second]:
                     raise SpacingError("labels %s and %s of cell %s are on one net" % (first, second, cell_name))
-                distances = measure_pair(shapes, first, second, dbu)
-                for kind, value in distances.items():
-                    if value is not None and (least[kind] is None or value[0] < least[kind]):
-                        least[kind] = value[0]
-                rows.append((cell_name, first, second, distances))
-                print("%s: pair %s %s same-type %s um (%s), opposite-type %s um (%s)"
-                      % ((SCRIPT, first, second) + cells_of(distances["same"]) + cells_of(distances["opposite"])))
+                units = least_distance(shapes[first][TYPE_OF_LETTER[strike[0]]],
+                                       shapes[second][TYPE_OF_LETTER[strike[1]]])
+                distance = units * dbu
+                if least[kind] is None or distance < least[kind]:
+                    least[kind] = distance
+                rows.append((cell_name, first, second, strike, kind, um_text(distance)))
+                print("%s: pair %s %s type %s %s-type %s um"
+                      % (SCRIPT, first, second, strike, kind, um_text(distance)))
 
         # Refuse a figure with nothing under it
         for kind, words in (("same", "same-type"), ("opposite", "opposite-type")):
             if least[kind] is None:
-                raise SpacingError("no pair has %s diffusions to measure" % words)
+                raise SpacingError("no reachable pair has %s diffusions to measure" % words)
     except SpacingError as error:
         print("%s: error: %s" % (SCRIPT, error), file=sys.stderr)
         return 2
 
     # Write the table
-    row_format = "%-20s %-16s %-16s %11s %-9s %11s %-9s"
+    row_format = "%-20s %-16s %-16s %-5s %-8s %s"
     lines = ["Sensitive-pair spacing", "Generated by %s." % SCRIPT, "",
-             row_format % ("cell", "first", "second", "same_um", "type", "opposite_um", "types")]
-    for cell_name, first, second, distances in rows:
-        lines.append(row_format % ((cell_name, first, second) + cells_of(distances["same"], "-")
-                                   + cells_of(distances["opposite"], "-")))
+             row_format % ("cell", "first", "second", "types", "kind", "distance_um")]
+    for row in rows:
+        lines.append(row_format % row)
     figures = ["least_pair_distance_um = %s" % um_text(least["same"]),
                "least_opposite_pair_distance_um = %s" % um_text(least["opposite"])]
     lines += ["", "Distances are edge to edge in um, rounded down to the database unit.",
-              "GDS %s, pairs %s, netlist %s" % (options.gds, options.pairs, options.netlist), ""] + figures
+              "Types name the diffusion struck on the first and the second net, n for nmos and p for pmos.",
+              "GDS %s, pairs %s, schematic %s, netlist %s"
+              % (options.gds, options.pairs, options.schematic, options.netlist), ""] + figures
     try:
         Path(report).parent.mkdir(parents=True, exist_ok=True)
         Path(report).write_text("\n".join(lines) + "\n")
