@@ -41,6 +41,7 @@ TEMPLATE := build/tech/template.json
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/views/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+KIT_EXTRACTED := build/extracted/sg13g2_dfrbp_1.spice
 TRACK_REPORTS := $(CELLS:%=build/reports/%.metal2_tracks.txt)
 PIN_ACCESS := $(CELLS:%=build/reports/%.pin_access.txt)
 SMOKE := build/reports/smoke.txt
@@ -55,13 +56,13 @@ RULE_TABLE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(GDS) $(LEF) $(EXTRACTED)
+all: $(GDS) $(LEF) $(EXTRACTED) $(KIT_EXTRACTED)
 
 engine: $(ENGINE)
 template: $(TEMPLATE)
 gds: $(GDS)
 lef: $(LEF)
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
 tracks: $(TRACK_REPORTS)
 pin-access: $(PIN_ACCESS)
 smoke: $(SMOKE)
@@ -105,6 +106,11 @@ build/views/%.lef: build/gds/%.gds views/lef.sh views/lef.tcl
 # Extract each cell
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
 	$(TIMED) "extract $*" $(SIGNOFF) extract $(CONFIG) $*
+	test -s $@
+
+# Extract the kit flop that the strike benches' tests compare against
+$(KIT_EXTRACTED): $(CONFIG)
+	$(TIMED) "extract $(basename $(@F))" $(SIGNOFF) extract $(CONFIG) $(basename $(@F))
 	test -s $@
 
 # Count the free vertical Metal2 tracks of each cell

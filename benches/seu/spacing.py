@@ -1,6 +1,18 @@
 # Sensitive-pair spacing of DICE cells
 
-"""Measure the least distance between the diffusions of the two nets of each sensitive pair.
+import argparse
+import math
+import os
+import re
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+SCRIPT = "benches/seu/spacing.py"
+
+DESCRIPTION = """Measure the least distance between the diffusions of the two nets of each sensitive pair.
 
 usage: spacing.py CELL [CELL ...] [--gds PATTERN] [--pairs PATTERN] [--schematic PATTERN]
                   [--netlist PATH] [--report PATH]
@@ -25,18 +37,6 @@ carry a Metal1 text label (8/25) in the GDS, and its traced diffusion types must
 schematic.
 Exit codes: 0 measured, 2 missing or garbled input.
 """
-
-import argparse
-import math
-import os
-import re
-import sys
-from fractions import Fraction
-from pathlib import Path
-
-import klayout.db as db
-
-SCRIPT = "benches/seu/spacing.py"
 
 # Kit layers, (layer, datatype)
 ACTIV = (1, 0)
@@ -432,7 +432,8 @@ def fill(pattern, cell_name):
 
 
 def main(arguments):
-    parser = ArgumentParser(prog=SCRIPT, description=__doc__.strip().splitlines()[0])
+    parser = ArgumentParser(prog=SCRIPT, description=DESCRIPTION.strip().splitlines()[0],
+                            epilog=DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("cells", nargs="+", metavar="CELL", help="cell names")
     parser.add_argument("--gds", default="build/gds/{cell}.gds", help="GDS path pattern")
     parser.add_argument("--pairs", default="benches/seu/pairs/{cell}.txt", help="pair list path pattern")

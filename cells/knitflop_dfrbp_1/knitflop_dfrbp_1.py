@@ -71,13 +71,17 @@ PRIMITIVES = [
 
 NETS = sorted(nets_of(PRIMITIVES) - set(PORTS))
 
-# Nets of the a side and the c side. Every same-type sensitive pair joins one of each: within each
-# latch, across the latches where the transfer gates join them, the two clock buffers, the two input
-# gates and the two slave drives. Holding every a-side net apart from every c-side net puts the two
-# sides at the two ends of the cell.
+# Nets of the a side and the c side. Most same-type sensitive pairs join one of each: within each
+# latch, across the latches where the transfer gates join them, and the two clock buffers. Holding
+# every a-side net apart from every c-side net puts the two sides at the two ends of the cell.
+# master_c with slave_c, which upsets the cell at ss, lies within the c side; holding it apart too
+# widens the cell past its area bar, so signoff/pending holds it.
 A_SIDE = ["clock_a_n", "clock_a_p", "data_a_n", "master_a", "master_b", "slave_a_drive", "slave_a", "slave_b"]
 C_SIDE = ["clock_c_n", "clock_c_p", "data_c_n", "master_c", "master_d", "slave_c_drive", "slave_c", "slave_d"]
 KEEP_APART = [((a_net, c_net), APART) for a_net in A_SIDE for c_net in C_SIDE]
 
-# Storage nodes carry Metal1 labels for the benches
-LABELS = ["master_a", "master_b", "master_c", "master_d", "slave_a", "slave_b", "slave_c", "slave_d"]
+# Storage nodes and every other net of the two sides carry Metal1 labels, so that the benches
+# can probe them and the spacing bench can find the diffusions of each sensitive pair
+LABELS = ["master_a", "master_b", "master_c", "master_d", "slave_a", "slave_b", "slave_c", "slave_d",
+          "clock_a_n", "clock_a_p", "clock_c_n", "clock_c_p", "data_a_n", "data_c_n", "slave_a_drive",
+          "slave_c_drive"]

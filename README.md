@@ -27,7 +27,7 @@ The Makefile takes the kit's folder from the environment and stops when `PDK_ROO
 | `make engine` | builds build/cmake/knitflop_engine |
 | `make gds` | draws build/gds/CELL.gds for each cell |
 | `make lef` | writes build/views/CELL.lef from the GDS with Magic |
-| `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
+| `make extract` | writes build/extracted/CELL.spice with `signoff extract`, for each cell and for the kit's sg13g2_dfrbp_1, which the strike benches' tests compare against |
 | `make views` | copies each built LEF to cells/CELL/CELL.lef, for committing |
 | `make tracks` | counts each cell's free vertical Metal2 tracks at every site phase into build/reports/CELL.metal2_tracks.txt |
 | `make pin-access` | checks each cell's pin access with OpenROAD into build/reports/CELL.pin_access.txt |
@@ -60,6 +60,36 @@ The area check, scripts/cell_area.py, judges each cell's LEF SIZE against the ar
 signoff/pending lists every figure that is not met yet and every planned cell, study and fault that is not built yet, one row each with its reason.
 
 CI runs `.ci/run` in a fresh clone. It runs `make` and then `make test`, as you do on a fresh machine.
+
+## Hardening benches
+
+benches/seu/ holds the benches that measure how a cell survives a particle strike. signoff runs each as a bench command at both corners on the netlists it extracts from the layout, and judges the figures against the locked rows. While you work, `signoff sim signoff/knitflop.toml NAME` runs one bench at both corners and prints its figures.
+
+| Bench | Does | Figures |
+|---|---|---|
+| seu_single | strikes each internal net of each cell once at 100 fC and once at 2 pC, with both stored values and CLK held high and low, and searches the critical charge of every case that upsets. It strikes the four latch nodes of the kit's sg13g2_dfrbp_1 the same way | upsets, kit_upsets, least_critical_charge_fc |
+| seu_pairs | strikes every pair of internal nets at once at 100 fC each in the same held states, and searches the critical charge of each sensitive pair | sensitive_pairs, unlisted_pairs |
+| seu_edge | strikes each write-path net at 100 fC with its start swept across the rising CLK edge and the release of RESET_B | upsets |
+| spacing | measures in the GDS the least distance between the diffusions that collect the strikes of each sensitive pair | least_pair_distance_um, least_opposite_pair_distance_um |
+| asserted_current | takes the supply current at the operating point with RESET_B low, at each CLK and D level | largest_ua |
+
+A strike is a current source inside the cell, the double exponential of the low power high reliability flip-flop paper (section 4.A). It draws current out of a net at 1, as an nmos drain collects it, or pushes current into a net at 0, as a pmos drain does. Each held state starts from an operating point that the bench checks before it strikes, so a state that did not take fails the bench instead of reading as no upset. An upset is a stored value or Q that is still wrong 2 ns after the strike. A simulation that fails fails the bench.
+
+The spacing bench measures the pairs in benches/seu/pairs/CELL.txt, not those of the run, because signoff runs the benches side by side. seu_pairs holds that list to its own runs through the row sensitive_pairs_listed, which fails when a run finds a sensitive pair that the list lacks. When a cell changes, you refresh the list from both corners' runs.
+
+```
+signoff sim signoff/knitflop.toml seu_pairs
+.venv/bin/python benches/seu/seu_pairs.py knitflop_dfrbp_1 --write-list \
+    build/signoff/knitflop.sim.seu_pairs/spec/seu_pairs/{tt,ss}/seu_pairs/seu_pairs.json
+```
+
+The spacing bench takes the diffusion type from the strike, n for a 1-to-0 strike and p for a 0-to-1 strike. A net with no diffusion of that type cannot collect the strike, so the bench names that pair and type as unreachable and leaves it out of the figures. It finds each measured net by its Metal1 label, so the recipe labels every net of the two sides.
+
+reports/hardening.md gives each net's critical charge, each sensitive pair with its charge and spacing, the kit flop's figures and each bench's CPU time. benches/seu/report.py writes it from the logs of a sign-off run.
+
+```
+.venv/bin/python benches/seu/report.py build/signoff/knitflop/spec
+```
 
 ## Drawing cells yourself
 
