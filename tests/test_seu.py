@@ -225,6 +225,12 @@ def test_missing_or_garbled_netlist_fails(tmp_path):
         strike.read_netlist(empty)
 
 
+def test_cell_missing_from_the_netlist_fails(tt):
+    assert [subckt.name for subckt in strike.cells_in(tt, [KIT_CELL, CELL])] == [KIT_CELL, CELL]
+    with pytest.raises(strike.BenchError):
+        strike.cells_in(tt, [CELL, "nokit_dff_1"])
+
+
 def test_corner_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(strike.BenchError):

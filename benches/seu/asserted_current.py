@@ -62,13 +62,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         corner = strike.corner_from_environment()
-        netlist = strike.read_netlist(corner.netlist)
         folder = strike.run_folder("asserted_current")
         currents = {}
-        for name in arguments.cells:
-            if name not in netlist:
-                raise BenchError(f"{name} is not in {corner.netlist}")
-            currents.update(cell_currents(folder, corner, netlist[name]))
+        for subckt in strike.cells_in(corner, arguments.cells):
+            currents.update(cell_currents(folder, corner, subckt))
         key, value = largest(currents)
     except BenchError as error:
         print(f"asserted_current: bench error: {error}", file=sys.stderr)

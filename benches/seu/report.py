@@ -13,6 +13,9 @@ BENCHES = ("seu_single", "seu_pairs", "seu_edge", "asserted_current", "spacing")
 STEP_LINE = re.compile(r"^step (\S+) (\S+): cpu ([0-9.]+) s wall ([0-9.]+) s$", re.M)
 FIGURE_LINE = re.compile(r"^([A-Za-z_]+) = (\S+)$", re.M)
 
+# The specification's least distance between the diffusions of a sensitive pair, in um
+SPACING_LIMIT = 5.0
+
 
 class ReportError(Exception):
     """A run folder that the report cannot be written from"""
@@ -137,8 +140,21 @@ def write(run, cell, kit, command):
         charges = [f"{entry[corner]['charge_fc']:.1f}" if corner in entry else "not sensitive" for corner in CORNERS]
         pair_rows.append([key.replace(" ", " with ")] + charges + ["; ".join(spacing.get(key, ["not measured"]))])
 
-    # Edge strikes
+    # Pairs under the spacing limit
+    short_rows = []
+    for row in data[("spacing", "tt")]:
+        try:
+            distance = float(row[5])
+        except ValueError:
+            continue
+        if distance < SPACING_LIMIT:
+            short_rows.append([f"{row[1]} with {row[2]}", row[3], row[4], f"{distance:.3f}"])
+
+    # Edge strikes and the unstruck capture
     edge_rows = [[corner, text] for corner in CORNERS for text in data[("seu_edge", corner)]["upsets"]]
+    late_after = data[("seu_edge", "tt")]["late_after_ns"]
+    delay_rows = [[event] + [f"{data[('seu_edge', corner)]['clock_to_q_ps'][event]:.0f}" for corner in CORNERS]
+                  for event in sorted(data[("seu_edge", "tt")]["clock_to_q_ps"])]
 
     # CPU time of each bench
     cpu_rows = [[bench] + [f"{logs[(bench, corner)][1]:.1f}" for corner in CORNERS] for bench in BENCHES]
@@ -196,7 +212,18 @@ and p for a 0-to-1 strike on a pmos drain, then the distance in um between those
 
 {table(["Pair", "tt charge (fC)", "ss charge (fC)", "Spacing by diffusion types"], pair_rows)}
 
+These pairs lie closer than {SPACING_LIMIT} um. Only same-type pairs are held to it, the others as a goal.
+
+{table(["Pair", "Types", "Kind", "Distance (um)"], short_rows) if short_rows else "None."}
+
 ## Strikes across the edges
+
+Without a strike, the flop captures with these CLK to Q delays (ps), 50 % to 50 % with 5 fF on each output.
+
+{table(["Capture", "tt", "ss"], delay_rows)}
+
+Each strike that leaves Q or a stored value wrong 2 ns after it is judged once more {late_after:g} ns after the
+strike. One that is right by then is a late capture, and one that is still wrong is a wrong capture.
 
 {table(["Corner", "Upset"], edge_rows) if edge_rows else "No strike upset the cell."}
 

@@ -15,6 +15,9 @@ from strike import CHARGE, UPSET_AFTER, BenchError, Case, Strike, progress  # no
 EVENT_TIME = 400e-12
 OFFSETS_PS = list(range(-300, 101, 20))
 
+# Each upset runs again and is judged this long after its strike, to tell a late capture from a wrong one
+LATE_AFTER = 2 * UPSET_AFTER
+
 
 @dataclass(frozen=True)
 class Event:
@@ -66,20 +69,33 @@ def reference(folder, corner, subckt, model, event, stimulus, nets, checked):
             names[("end", offset, net)] = f"s{len(names)}"
             control.append(f"meas tran {names[('end', offset, net)]} find {strike.probe(net, subckt)} "
                            f"at={start + UPSET_AFTER:.6e}")
+    # Time the capture itself, CLK to Q at half supply
+    if event.value is not None:
+        half = corner.supply / 2
+        names[("delay",)] = "clock_to_q"
+        control.append(f"meas tran clock_to_q trig {strike.probe(model.clock, subckt)} val={half:.4f} rise=1 "
+                       f"targ {strike.probe(model.outputs[0], subckt)} val={half:.4f} cross=1")
     title = f"{subckt.name} {event.name}, no strike"
     output = strike.run_ngspice(folder, strike.deck_text(title, corner, subckt, stimulus, [], control))
     values = strike.parse_values(output, names.values())
     return {key: values[name] for key, name in names.items()}
 
 
-def event_cases(folder, corner, subckt, model, event):
-    """Every write-path strike across one event, with its start and the state it must leave"""
+def event_cases(folder, corner, subckt, model, event, delays):
+    """Every write-path strike across one event, with its start and the state it must leave
+
+    The unstruck capture's CLK to Q delay goes into delays.
+    """
     supply = corner.supply
     stimulus = event_stimulus(model, event, supply)
     nets = [net for net in model.write_path if net in subckt.nets]
     checked = sorted(model.storage(1, "high")) + list(model.outputs)
     levels = reference(folder / f"reference_{event.name.replace(' ', '_')}", corner, subckt, model, event,
                        stimulus, nets, checked)
+    if ("delay",) in levels:
+        delays[f"{subckt.name} {event.name}"] = round(levels[("delay",)] * 1e12, 1)
+        progress(f"seu_edge {corner.name}: {subckt.name} {event.name} without a strike, CLK to Q "
+                 f"{levels[('delay',)] * 1e12:.0f} ps")
     cases, starts, expected = [], [], []
     for offset in OFFSETS_PS:
         settled = {}
@@ -96,12 +112,12 @@ def event_cases(folder, corner, subckt, model, event):
     return stimulus, cases, starts, expected
 
 
-def cell_edges(folder, corner, subckt):
+def cell_edges(folder, corner, subckt, delays):
     """Upsets of one cell over all its events"""
     model = strike.model_of(subckt.name)
     upsets = []
     for event in events(model):
-        stimulus, cases, starts, expected = event_cases(folder, corner, subckt, model, event)
+        stimulus, cases, starts, expected = event_cases(folder, corner, subckt, model, event, delays)
         progress(f"seu_edge {corner.name}: {subckt.name} {event.name}, {len(cases)} strikes")
         jobs = []
         for first in range(0, len(cases), strike.BATCH):
@@ -110,13 +126,26 @@ def cell_edges(folder, corner, subckt):
             jobs.append((strike.strike_batch, (folder / name, corner, subckt, stimulus, expected[part], cases[part],
                                                [CHARGE] * len(cases[part]), starts[part])))
         outcomes = [outcome for results in strike.run_parallel(jobs) for outcome in results]
-        for case, start, outcome in zip(cases, starts, outcomes):
-            if outcome.upset:
-                text = (f"{subckt.name} {event.name}: {case.strikes[0].net} "
-                        f"{'1-to-0' if case.strikes[0].direction == strike.OUT else '0-to-1'} at "
-                        f"{(start - EVENT_TIME) * 1e12:+.0f} ps, wrong {', '.join(outcome.wrong)}")
-                upsets.append(text)
-                progress(f"  upset: {text}")
+        found = [index for index, outcome in enumerate(outcomes) if outcome.upset]
+
+        # Judge each upset again later, in batches of its own
+        jobs = []
+        for first in range(0, len(found), strike.BATCH):
+            part = found[first:first + strike.BATCH]
+            name = f"{event.name.replace(' ', '_')}_late_{first // strike.BATCH}"
+            jobs.append((strike.strike_batch, (folder / name, corner, subckt, stimulus,
+                                               [expected[index] for index in part], [cases[index] for index in part],
+                                               [CHARGE] * len(part), [starts[index] for index in part], LATE_AFTER)))
+        late = [outcome for results in strike.run_parallel(jobs) for outcome in results]
+        for index, again in zip(found, late):
+            case, start, outcome = cases[index], starts[index], outcomes[index]
+            text = (f"{subckt.name} {event.name}: {case.strikes[0].net} "
+                    f"{'1-to-0' if case.strikes[0].direction == strike.OUT else '0-to-1'} at "
+                    f"{(start - EVENT_TIME) * 1e12:+.0f} ps, wrong {', '.join(outcome.wrong)}, "
+                    + (f"still wrong {LATE_AFTER * 1e9:g} ns after the strike" if again.upset
+                       else f"right {LATE_AFTER * 1e9:g} ns after the strike"))
+            upsets.append(text)
+            progress(f"  upset: {text}")
     return upsets
 
 
@@ -126,14 +155,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         corner = strike.corner_from_environment()
-        netlist = strike.read_netlist(corner.netlist)
         folder = strike.run_folder("seu_edge")
         start = resource.getrusage(resource.RUSAGE_CHILDREN)
-        report = {"corner": corner.name, "upsets": []}
-        for name in arguments.cells:
-            if name not in netlist:
-                raise BenchError(f"{name} is not in {corner.netlist}")
-            report["upsets"] += cell_edges(folder, corner, netlist[name])
+        report = {"corner": corner.name, "upsets": [], "clock_to_q_ps": {}, "late_after_ns": LATE_AFTER * 1e9}
+        for subckt in strike.cells_in(corner, arguments.cells):
+            report["upsets"] += cell_edges(folder, corner, subckt, report["clock_to_q_ps"])
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         report["cpu_s"] = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
         (folder / "seu_edge.json").write_text(json.dumps(report, indent=2) + "\n")

@@ -161,15 +161,13 @@ def main(argv=None):
             return 0
 
         corner = strike.corner_from_environment()
-        netlist = strike.read_netlist(corner.netlist)
         folder = strike.run_folder("seu_pairs")
         start = resource.getrusage(resource.RUSAGE_CHILDREN)
         report = {"corner": corner.name, "cells": {}}
         found, missing = {}, []
-        for name in arguments.cells:
-            if name not in netlist:
-                raise BenchError(f"{name} is not in {corner.netlist}")
-            found[name], cell_missing = cell_pairs(folder, corner, netlist[name])
+        for subckt in strike.cells_in(corner, arguments.cells):
+            name = subckt.name
+            found[name], cell_missing = cell_pairs(folder, corner, subckt)
             report["cells"][name] = {f"{key[0]} {key[1]}": entry for key, entry in found[name].items()}
             missing += [f"{name}: {text}" for text in cell_missing]
         used = resource.getrusage(resource.RUSAGE_CHILDREN)

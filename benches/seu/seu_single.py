@@ -121,21 +121,16 @@ def main(argv=None):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         corner = strike.corner_from_environment()
-        netlist = strike.read_netlist(corner.netlist)
         folder = strike.run_folder("seu_single")
         report = {"corner": corner.name, "cells": {}, "kit": {}}
         upsets, charges = 0, {}
-        for name in arguments.cells:
-            if name not in netlist:
-                raise BenchError(f"{name} is not in {corner.netlist}")
-            count, per_net = library_cell(folder, corner, netlist[name], report)
+        for subckt in strike.cells_in(corner, arguments.cells):
+            count, per_net = library_cell(folder, corner, subckt, report)
             upsets += count
-            charges.update({f"{name}/{net}": charge for net, charge in per_net.items()})
+            charges.update({f"{subckt.name}/{net}": charge for net, charge in per_net.items()})
         kit_upsets = None
-        for name in arguments.kit:
-            if name not in netlist:
-                raise BenchError(f"{name} is not in {corner.netlist}")
-            count = kit_cell(folder, corner, netlist[name], report)
+        for subckt in strike.cells_in(corner, arguments.kit):
+            count = kit_cell(folder, corner, subckt, report)
             kit_upsets = count if kit_upsets is None else min(kit_upsets, count)
         if not arguments.cells and not arguments.kit:
             raise BenchError("no cell to strike")

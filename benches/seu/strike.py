@@ -99,6 +99,15 @@ def read_netlist(path):
     return cells
 
 
+def cells_in(corner, names):
+    """The subcircuits of the named cells in the corner's netlist, in order"""
+    netlist = read_netlist(corner.netlist)
+    missing = [name for name in names if name not in netlist]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not in {corner.netlist}")
+    return [netlist[name] for name in names]
+
+
 def internal_nets(subckt):
     """Every net of a cell that is not a port, in a fixed order"""
     return sorted(net for net in subckt.nets if net not in subckt.ports and net != "0")
@@ -412,10 +421,11 @@ def judge(expected, ends, extremes, outputs, supply):
     return Outcome(bool(wrong), glitch and not wrong, wrong)
 
 
-def strike_batch(folder, corner, subckt, stimulus, expected, cases, charges, starts=None):
+def strike_batch(folder, corner, subckt, stimulus, expected, cases, charges, starts=None, after=UPSET_AFTER):
     """Run cases in one ngspice process, each at its own charge per strike and start
 
-    expected is one dict of levels for every case, or a list of one per case.
+    expected is one dict of levels for every case, or a list of one per case. Each case is judged
+    the given time after its strike.
     """
     starts = starts or [STRIKE_START] * len(cases)
     expected_list = expected if isinstance(expected, list) else [expected] * len(cases)
@@ -426,7 +436,7 @@ def strike_batch(folder, corner, subckt, stimulus, expected, cases, charges, sta
     source_of = {net: index for index, net in enumerate(struck)}
     control, names = [], []
     for index, (case, charge, start, levels) in enumerate(zip(cases, charges, starts, expected_list)):
-        stop = start + UPSET_AFTER
+        stop = start + after
         for strike in case.strikes:
             control.append(set_strike(source_of[strike.net], amplitude(strike.direction, charge), start))
         # Run a little past the judging time, where a find at the last point can fail
