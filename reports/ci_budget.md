@@ -54,7 +54,7 @@ The projection adds knitflop_dfsbp_1, knitflop_edfp_1 and knitflop_sdfrbp_1, the
 | smoke route | 30 s now, twice for a row of four cells | 60 |
 | sign-off drawn checks and logic | about 80 s now, four times, and more pairs for the abutment check | 420 |
 | faults | the two of today, the D and E swap that remakes knitflop_edfp_1, and the strike entry of the rewired gate | 710 |
-| strike benches | about 2,600 strikes for each cell and corner (104 single strikes at 100 fC and up to 104 at 2 pC, 840 edge strikes over 10 write-path nets, 1,300 pair strikes over the 325 pairs of 26 internal nets, and their charge searches), at 0.48 s each, every strike of a cell and corner in one ngspice process, and a charge search only where a strike at 2 pC upsets | 10,100 |
+| strike benches | estimated before the benches were built: about 2,600 strikes for each cell and corner (104 single strikes at 100 fC and up to 104 at 2 pC, 840 edge strikes over 10 write-path nets, 1,300 pair strikes over the 325 pairs of 26 internal nets, and their charge searches), at 0.48 s each, every strike of a cell and corner in one ngspice process, and a charge search only where a strike at 2 pC upsets | 10,100 |
 | Liberty at tt and ss | about 530 to 820 transients for each cell and corner (delay tables of 7 by 7, and setup, hold, recovery and removal tables of 3 by 3 with 8 search steps each), at 0.48 s each | 2,450 |
 | arcs check | fresh runs of about a tenth of the Liberty transients | 250 |
 | two test block builds and their sign-off | the flow on a block of about 2,000 cells, about 10 minutes each on two cores, and the block's DRC and LVS | 2,700 |
@@ -72,3 +72,8 @@ The strike benches take 10,100 s of the 18,440, about 84 minutes of two cores on
 | The pair and edge sweeps at one corner, the one where the single strikes find the lower critical charge, with the single strikes at both corners | nearly half of the strikes that remain |
 
 Together they would bring the benches to about 3,300 s and the whole run to about 97 minutes on two cores, inside the budget with almost no margin. You should therefore design the strike benches to about 30 CPU-minutes for the four cells and keep the test block small enough to build in about 5 minutes on two cores.
+
+## The strike benches as built
+
+The benches of the hardening study are now built, and the section Hardening benches of the README describes them. Each held state starts from an operating point instead of a written sequence, so a strike needs a transient of about 2 ns, and the step limit is 100 ps, which tests/test_seu.py holds to the critical charge that a 10 ps limit gives. reports/hardening.md gives each bench's CPU time at each corner from the CI run of commit 76bec2b on eight cores, 803 s in all for knitflop_dfrbp_1 at tt and ss. In that run seu_pairs made 1,300 double strikes and five search rounds over the 70 that upset at tt in 176 s, about 0.1 s a strike. Four cells would take about 3,200 s in place of the 10,100 s above, which is still past the plan's 20 CPU-minutes, and signoff/pending holds that figure.
+
