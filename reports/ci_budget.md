@@ -77,3 +77,5 @@ Together they would bring the benches to about 3,300 s and the whole run to abou
 
 The benches of the hardening study are now built, and the section Hardening benches of the README describes them. Each held state starts from an operating point instead of a written sequence, so a strike needs a transient of about 2 ns, and the step limit is 100 ps, which tests/test_seu.py holds to the critical charge that a 10 ps limit gives. reports/hardening.md gives each bench's CPU time at each corner from the CI run of commit 76bec2b on eight cores, 803 s in all for knitflop_dfrbp_1 at tt and ss. In that run seu_pairs made 1,300 double strikes and five search rounds over the 70 that upset at tt in 176 s, about 0.1 s a strike. Four cells would take about 3,200 s in place of the 10,100 s above, which is still past the plan's 20 CPU-minutes, and signoff/pending holds that figure.
 
+With the benches in, a fresh clone of commit b6a42c1 held to two cores (`taskset -c 0,1 env -u HOME bash -c 'time .ci/run'`) exited with status 0 in 19.1 minutes of wall time. `make` took 175.6 s of CPU and `make test` 1,855.8 s, of which the sign-off took 1,541.0 s over 855.0 s of wall time.
+
