@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -119,23 +118,15 @@ def cell_edges(folder, corner, subckt, delays):
     for event in events(model):
         stimulus, cases, starts, expected = event_cases(folder, corner, subckt, model, event, delays)
         progress(f"seu_edge {corner.name}: {subckt.name} {event.name}, {len(cases)} strikes")
-        jobs = []
-        for first in range(0, len(cases), strike.BATCH):
-            part = slice(first, first + strike.BATCH)
-            name = f"{event.name.replace(' ', '_')}_{first // strike.BATCH}"
-            jobs.append((strike.strike_batch, (folder / name, corner, subckt, stimulus, expected[part], cases[part],
-                                               [CHARGE] * len(cases[part]), starts[part])))
+        tag = event.name.replace(" ", "_")
+        jobs = strike.batch_jobs(folder, tag, corner, subckt, stimulus, expected, cases, [CHARGE] * len(cases), starts)
         outcomes = [outcome for results in strike.run_parallel(jobs) for outcome in results]
         found = [index for index, outcome in enumerate(outcomes) if outcome.upset]
 
         # Judge each upset again later, in batches of its own
-        jobs = []
-        for first in range(0, len(found), strike.BATCH):
-            part = found[first:first + strike.BATCH]
-            name = f"{event.name.replace(' ', '_')}_late_{first // strike.BATCH}"
-            jobs.append((strike.strike_batch, (folder / name, corner, subckt, stimulus,
-                                               [expected[index] for index in part], [cases[index] for index in part],
-                                               [CHARGE] * len(part), [starts[index] for index in part], LATE_AFTER)))
+        jobs = strike.batch_jobs(folder, f"{tag}_late", corner, subckt, stimulus, [expected[index] for index in found],
+                                 [cases[index] for index in found], [CHARGE] * len(found),
+                                 [starts[index] for index in found], LATE_AFTER)
         late = [outcome for results in strike.run_parallel(jobs) for outcome in results]
         for index, again in zip(found, late):
             case, start, outcome = cases[index], starts[index], outcomes[index]
@@ -156,17 +147,14 @@ def main(argv=None):
     try:
         corner = strike.corner_from_environment()
         folder = strike.run_folder("seu_edge")
-        start = resource.getrusage(resource.RUSAGE_CHILDREN)
         report = {"corner": corner.name, "upsets": [], "clock_to_q_ps": {}, "late_after_ns": LATE_AFTER * 1e9}
         for subckt in strike.cells_in(corner, arguments.cells):
             report["upsets"] += cell_edges(folder, corner, subckt, report["clock_to_q_ps"])
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        report["cpu_s"] = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
         (folder / "seu_edge.json").write_text(json.dumps(report, indent=2) + "\n")
     except BenchError as error:
         print(f"seu_edge: bench error: {error}", file=sys.stderr)
         return 2
-    progress(f"seu_edge {corner.name}: {len(report['upsets'])} upsets, ngspice CPU {report['cpu_s']:.1f} s")
+    progress(f"seu_edge {corner.name}: {len(report['upsets'])} upsets")
     print(f"upsets = {len(report['upsets'])}")
     return 0
 

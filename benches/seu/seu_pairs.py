@@ -3,12 +3,11 @@
 import argparse
 import itertools
 import json
-import re
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pair_list  # noqa: E402
 import strike  # noqa: E402
 from strike import CHARGE, OUT, BenchError, Case, Strike, progress  # noqa: E402
 
@@ -16,8 +15,6 @@ PAIRS = strike.ROOT / "benches" / "seu" / "pairs"
 
 # Steps of the critical-charge search below the specification's charge
 SEARCH_STEPS = 5
-
-PAIR_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s+([A-Za-z_][A-Za-z0-9_]*)((?:\s+[a-z_]+=\S+)*)\s*$")
 
 
 def pair_cases(states, nets, supply):
@@ -44,22 +41,10 @@ def diffusion_types(case, key):
 
 def read_pair_list(path):
     """The committed pairs of a cell, as a set of sorted net pairs"""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"pair list not found: {path}")
-    pairs = set()
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("#"):
-            continue
-        match = PAIR_LINE.match(line)
-        if not match or match.group(1) == match.group(2):
-            raise BenchError(f"{path}:{number}: unparsed pair line: {line}")
-        key = pair_key(match.group(1), match.group(2))
-        if key in pairs:
-            raise BenchError(f"{path}:{number}: pair {key[0]} {key[1]} listed twice")
-        pairs.add(key)
-    return pairs
+    try:
+        return {pair_key(first, second) for first, second, _ in pair_list.read_pairs(path)}
+    except pair_list.PairListError as error:
+        raise BenchError(str(error)) from None
 
 
 def cell_pairs(folder, corner, subckt):
@@ -162,7 +147,6 @@ def main(argv=None):
 
         corner = strike.corner_from_environment()
         folder = strike.run_folder("seu_pairs")
-        start = resource.getrusage(resource.RUSAGE_CHILDREN)
         report = {"corner": corner.name, "cells": {}}
         found, missing = {}, []
         for subckt in strike.cells_in(corner, arguments.cells):
@@ -170,8 +154,6 @@ def main(argv=None):
             found[name], cell_missing = cell_pairs(folder, corner, subckt)
             report["cells"][name] = {f"{key[0]} {key[1]}": entry for key, entry in found[name].items()}
             missing += [f"{name}: {text}" for text in cell_missing]
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        report["cpu_s"] = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
 
         # Write the run's pairs before the committed lists are read, so that a run can make them
         (folder / "seu_pairs.json").write_text(json.dumps(report, indent=2) + "\n")
@@ -185,7 +167,7 @@ def main(argv=None):
         return 2
     for text in unlisted:
         progress(f"seu_pairs {corner.name}: sensitive pair not in the committed list: {text}")
-    progress(f"seu_pairs {corner.name}: {sensitive} sensitive pairs, ngspice CPU {report['cpu_s']:.1f} s")
+    progress(f"seu_pairs {corner.name}: {sensitive} sensitive pairs")
     if missing:
         # A bench that misses these pairs strikes wrongly, so it fails instead of reporting
         for text in missing:

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import resource
 import sys
 from pathlib import Path
 
@@ -118,7 +117,6 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="library cells")
     parser.add_argument("--kit", action="append", default=[], help="kit flop struck on its storage nodes")
     arguments = parser.parse_args(argv)
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         corner = strike.corner_from_environment()
         folder = strike.run_folder("seu_single")
@@ -138,10 +136,7 @@ def main(argv=None):
     except BenchError as error:
         print(f"seu_single: bench error: {error}", file=sys.stderr)
         return 2
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report["cpu_s"] = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
     (folder / "seu_single.json").write_text(json.dumps(report, indent=2) + "\n")
-    progress(f"seu_single {corner.name}: ngspice CPU {report['cpu_s']:.1f} s")
     if arguments.cells:
         progress(f"seu_single {corner.name}: least critical charge {least_charge:.0f} fC on {weakest}")
         print(f"upsets = {upsets}")

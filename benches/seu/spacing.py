@@ -3,12 +3,14 @@
 import argparse
 import math
 import os
-import re
 import sys
 from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pair_list  # noqa: E402
 
 SCRIPT = "benches/seu/spacing.py"
 
@@ -58,10 +60,6 @@ TYPE_OF_MODEL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 # First record of a GDS stream, HEADER of length 6
 GDS_HEADER = bytes([0x00, 0x06, 0x00, 0x02])
 
-# Pair file words
-NET_WORD = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.$/<>\[\]]*")
-KEY_VALUE_WORD = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([^=\s]+)")
-STRIKE_TYPES = re.compile(r"[np]{2}")
 
 
 class SpacingError(Exception):
@@ -90,53 +88,10 @@ def read_text(path, what):
 
 def read_pairs(path):
     """Return [(first, second, [T, ...])] from a pair file, refusing any line of another shape."""
-    text = read_text(path, "pair list")
-    pairs = []
-    seen = {}
-    for line_number, line in enumerate(text.splitlines(), 1):
-        where = "%s:%d" % (path, line_number)
-        if line.startswith("#"):
-            continue
-
-        # Split the nets from the options
-        words = line.split()
-        if len(words) < 2:
-            raise SpacingError("%s: expected FIRST SECOND types=T[,T...] [key=value ...], got %r"
-                               % (where, line))
-        first, second = words[0], words[1]
-        for net in (first, second):
-            if not NET_WORD.fullmatch(net):
-                raise SpacingError("%s: %r is not a net name" % (where, net))
-        options = {}
-        for word in words[2:]:
-            found = KEY_VALUE_WORD.fullmatch(word)
-            if not found:
-                raise SpacingError("%s: %r is not a key=value word" % (where, word))
-            if found.group(1) in options:
-                raise SpacingError("%s: key %s given twice" % (where, found.group(1)))
-            options[found.group(1)] = found.group(2)
-
-        # Read the strike types
-        if "types" not in options:
-            raise SpacingError("%s: no types= word" % where)
-        types = options["types"].split(",")
-        for strike in types:
-            if not STRIKE_TYPES.fullmatch(strike):
-                raise SpacingError("%s: strike type %r is not two letters n or p" % (where, strike))
-            if types.count(strike) > 1:
-                raise SpacingError("%s: strike type %s given twice" % (where, strike))
-
-        # Refuse a net paired with itself and a repeated pair
-        if first == second:
-            raise SpacingError("%s: net %s is paired with itself" % (where, first))
-        key = frozenset((first, second))
-        if key in seen:
-            raise SpacingError("%s: pair %s %s repeats line %d" % (where, first, second, seen[key]))
-        seen[key] = line_number
-        pairs.append((first, second, types))
-    if not pairs:
-        raise SpacingError("pair list %s has no pairs" % path)
-    return pairs
+    try:
+        return pair_list.read_pairs(path)
+    except pair_list.PairListError as error:
+        raise SpacingError(str(error))
 
 
 def spice_lines(text):

@@ -474,20 +474,27 @@ class HeldState:
 
 def held_states(folder, corner, subckt, model):
     """The four held states of a cell: both stored values, CLK high and low"""
-    jobs = []
-    for value in (1, 0):
-        for clock in CLOCK_LEVELS:
-            stimulus = held_stimulus(model, value, clock, corner.supply)
-            jobs.append((operating_point, (folder / f"op_{subckt.name}_{value}_{clock}", corner, subckt, stimulus)))
-    levels = run_parallel(jobs)
-    states, index = [], 0
-    for value in (1, 0):
-        for clock in CLOCK_LEVELS:
-            expected = check_state(subckt, model, value, clock, levels[index], corner.supply)
-            stimulus = held_stimulus(model, value, clock, corner.supply)
-            states.append(HeldState(subckt, value, clock, stimulus, levels[index], expected))
-            index += 1
+    held = [(value, clock, held_stimulus(model, value, clock, corner.supply))
+            for value in (1, 0) for clock in CLOCK_LEVELS]
+    levels = run_parallel([(operating_point, (folder / f"op_{subckt.name}_{value}_{clock}", corner, subckt, stimulus))
+                           for value, clock, stimulus in held])
+    states = []
+    for (value, clock, stimulus), state_levels in zip(held, levels):
+        expected = check_state(subckt, model, value, clock, state_levels, corner.supply)
+        states.append(HeldState(subckt, value, clock, stimulus, state_levels, expected))
     return states
+
+
+def batch_jobs(folder, tag, corner, subckt, stimulus, expected, cases, charges, starts=None, after=UPSET_AFTER):
+    """Jobs of strike_batch over the cases of one stimulus, BATCH cases each, in order"""
+    starts = starts or [STRIKE_START] * len(cases)
+    expected_list = expected if isinstance(expected, list) else [expected] * len(cases)
+    jobs = []
+    for first in range(0, len(cases), BATCH):
+        part = slice(first, first + BATCH)
+        jobs.append((strike_batch, (folder / f"{tag}_{first // BATCH}", corner, subckt, stimulus, expected_list[part],
+                                    cases[part], charges[part], starts[part], after)))
+    return jobs
 
 
 def run_cases(folder, corner, states, cases, charges, tag):
@@ -496,19 +503,15 @@ def run_cases(folder, corner, states, cases, charges, tag):
     groups = {}
     for index, case in enumerate(cases):
         groups.setdefault((case.cell, case.value, case.clock), []).append(index)
-    jobs, slices = [], []
+    jobs, order = [], []
     for key, indices in groups.items():
         state = by_state[key]
-        for first in range(0, len(indices), BATCH):
-            part = indices[first:first + BATCH]
-            name = f"{tag}_{key[0]}_{key[1]}_{key[2]}_{first // BATCH}"
-            jobs.append((strike_batch, (folder / name, corner, state.subckt, state.stimulus, state.expected,
-                                        [cases[index] for index in part], [charges[index] for index in part])))
-            slices.append(part)
+        jobs += batch_jobs(folder, f"{tag}_{key[0]}_{key[1]}_{key[2]}", corner, state.subckt, state.stimulus,
+                           state.expected, [cases[index] for index in indices], [charges[index] for index in indices])
+        order += indices
     outcomes = [None] * len(cases)
-    for part, results in zip(slices, run_parallel(jobs)):
-        for index, outcome in zip(part, results):
-            outcomes[index] = outcome
+    for index, outcome in zip(order, [outcome for results in run_parallel(jobs) for outcome in results]):
+        outcomes[index] = outcome
     return outcomes
 
 
