@@ -158,6 +158,8 @@ The plan asks for z3 at the cell level and for at least three quarters of the pl
 
 The area by the LEF size lies 7% under the locked bar of three kit flip-flops and a voter (181.44 um2). signoff still reports that row open, since it measures the bounding box, and signoff/pending holds it as a tool row. The placement has 19 diffusion breaks, and the router opens 8 more sites before it settles. Every signal pin has three to five access points in each of the 28 placements of the pin access check, and the smoke route ends with no violation.
 
+signoff judges knitflop_dfrbp_1 at the tt corner (1.2 V, 25 C) and the ss corner (1.08 V, 125 C) of the locked limits, without device mismatch. At the fs corner at 1.08 V and -40 C, a capture of 0 can fail with device mismatch, because the write of 0 into the master is ratioed against the latch's own nmos. Q then stays at 1.
+
 reports/hardening.md gives the cell's figures from the hardening benches at tt and ss, beside those of the kit's sg13g2_dfrbp_1, and signoff/pending names the rows that it misses.
 
 ## Repository layout
